@@ -2,7 +2,7 @@
 * core.sp    amplifier core: gain, corners, noise, supply current
 * ============================================================================
 
-.include spice/comtap_tgate.spice
+.include spice/comtap_pass.spice
 .include spice/comtap_pseudores.spice
 .include spice/comtap_caparray.spice
 .include spice/comtap_ota.spice
@@ -13,7 +13,8 @@ vdd   vdd  0 {vdd}
 vss   vss  0 0
 vmid  vmid 0 {vdd/2}
 iib   ib   0 0.5u
-vs56  s56  0 0
+vs56n s56n 0 0
+vs56p s56p 0 {vdd}
 
 * electrodes, 51 kOhm || 47 nF each, resistors kept out of the noise sum
 vsp   elp  0 dc {vdd/2} ac 0.5
@@ -23,8 +24,15 @@ cep   elp  ptp 47n
 ren   eln  ptn 51k noisy=0
 cen   eln  ptn 47n
 
-xdut  vdd vss ptp ptn vmid out s56 ib comtap_amp
+xdut  vdd vss ptp ptn vmid out s56n s56p ib comtap_amp
 cload out 0 5p
+
+* well junctions, not extracted from layout
+xjcs  0 xdut.xota.cs     sky130_fd_pr__model__parasitic__diode_pd2nw area=3000 perim=220
+xjpa  0 xdut.xprp.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
+xjpb  0 xdut.xprp.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
+xjna  0 xdut.xprn.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
+xjnb  0 xdut.xprn.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
 
 * DC anchors
 * Newton cannot settle the TOhm nodes at gmin 1e-18, because gmin stepping

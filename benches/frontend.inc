@@ -30,6 +30,16 @@ cload out 0 5p
 cbus  atb 0 50p
 rbus  atb 0 1meg
 
+* well junctions of the drawn core
+* Magic extracts no junction from a well to the substrate, so the input
+* pair's well and the pseudo-resistor wells get theirs here, sized from the
+* drawn wells.
+xjcs  0 xdut.xamp.xota.cs     sky130_fd_pr__model__parasitic__diode_pd2nw area=3000 perim=220
+xjpa  0 xdut.xamp.xprp.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
+xjpb  0 xdut.xamp.xprp.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
+xjna  0 xdut.xamp.xprn.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
+xjnb  0 xdut.xamp.xprn.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
+
 * DC anchors of the pseudo-resistor wells
 * At gmin 1e-18 Newton cannot solve the wells and middle nodes of the
 * pseudo-resistors, whose only paths are junctions at zero bias, and ngspice

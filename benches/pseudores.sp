@@ -10,6 +10,12 @@ va    a    0 dc {vdd/2} ac 1
 vb    b    0 dc {vdd/2}
 xdut  a b vss comtap_pseudores
 
+* well junctions, drawn minimum well around one pair and its tap
+* At 70 C each leaks about as much as the drains, which shifts a floating a
+* by some 75 mV, so they must be modelled.
+xjwa  vss xdut.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0 perim=10.0
+xjwb  vss xdut.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0 perim=10.0
+
 * DC anchors, below 50 C only
 * At 0 C gmin stepping fails on the inner nodes, so both wells are tied to b
 * by 1e30 H, a short at DC and 1.6e-25 S at 1 uHz. At 70 C the wells converge

@@ -6,7 +6,11 @@
 
 xbias vdd vss busen ib_ota ib_ref ib_mid ib_bus                              comtap_bias
 xmid  vdd vss s9 ib_ref ib_mid vmid                                          comtap_midref
-xamp  vdd vss ptp ptn vmid out s56 ib_ota                                    comtap_amp
+xamp  vdd vss ptp ptn vmid out s56 s56b ib_ota                               comtap_amp
+
+* S5 and S6 gate driver, kept outside the drawn core
+xdrv  s56 s56b vdd vss                                                       comtap_inv
+
 xtest vdd vss elp eln tstim vmid out ptp ptn atb s1 s2 s3 s4 s7 s8 busen ib_bus  comtap_testnet
 xdec  vdd vss rst_n tm1 tm0 s1 s2 s3 s4 s56 s7 s8 s9 busen                   comtap_tmdec
 

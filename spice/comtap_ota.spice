@@ -3,13 +3,14 @@
 * ============================================================================
 * Multi-finger devices carry finger-shared diffusions: drains on the nf/2
 * inner strips, sources on the nf/2+1 others, each strip 0.29 um long.
+* The pair's well junction to the substrate is not extracted from layout, so
+* the benches add it on cs with the drawn well's area.
 
 .subckt comtap_ota vdd vss inp inn out ib
 
 * bias reference and tail
 xref   ib     ib     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=16   l=8   nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16   $ diode on the 0.5 uA sink of comtap_bias
 xtail  cs     ib     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=144  l=8   nf=18 ad=20.88  as=23.2   pd=149.22 ps=165.8   $ 9 x reference, 4.5 uA
-xwell  vss    cs     sky130_fd_pr__model__parasitic__diode_pd2nw area=3000 perim=220                                       $ common-centroid pair well (estimate)
 
 * input pair
 xinp   fp     inp    cs     cs     sky130_fd_pr__pfet_01v8_lvt w=700  l=1.4 nf=28 ad=101.5  as=108.75 pd=708.12 ps=758.7   $ W/L 500, weak inversion, 2 pF gate
@@ -61,11 +62,5 @@ xdn1   vbnc   vbnc   dn1    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0
 xdn2   dn1    vbnc   dn2    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xdn3   dn2    vbnc   dn3    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xdn4   dn3    vbnc   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-
-* wire loads (estimates)
-cw_fp  fp     vss    10f
-cw_fn  fn     vss    10f
-cw_x   x      vss    5f
-cw_out out    vss    10f
 
 .ends comtap_ota

@@ -5,7 +5,8 @@
 * gates to the pair's middle node, so one junction is always reverse biased
 * whichever way the current flows. Above about 50 C the drain junctions, not
 * the channels, set the resistance, so only the device count and the drain
-* diffusion size raise it.
+* diffusion size raise it. The wells' junctions to the substrate are not
+* extracted from layout, so the benches add them.
 
 .subckt comtap_pseudores a b vss
 
@@ -16,12 +17,5 @@ xp2 middle well_a well_a well_a sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 a
 * pair on b
 xp3 middle well_b well_b well_b sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp4 b      well_b well_b well_b sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* well to substrate
-* Drawn minimum well around one pair and its tap, 3.0 um x 2.0 um (estimate).
-* At 70 C it leaks about as much as the drains, which shifts a floating a by
-* some 75 mV, so it must be modelled.
-xwell_a vss well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0 perim=10.0
-xwell_b vss well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0 perim=10.0
 
 .ends comtap_pseudores
