@@ -2,6 +2,8 @@
 * frontend.inc    comtap instance, electrodes and loads
 * ============================================================================
 
+.include spice/comtap_inv.spice
+.include spice/comtap_pass.spice
 .include spice/comtap_tgate.spice
 .include spice/comtap_ota.spice
 .include spice/comtap_pseudores.spice

@@ -2,6 +2,8 @@
 * midref.sp    mid-supply filter corner, restore release and current
 * ============================================================================
 
+.include spice/comtap_inv.spice
+.include spice/comtap_pass.spice
 .include spice/comtap_tgate.spice
 .include spice/comtap_bias.spice
 .include spice/comtap_refbuf.spice

@@ -6,6 +6,8 @@
 * half-cell offset and rise with the supply, so they cannot power the part
 * through S1.
 
+.include spice/comtap_inv.spice
+.include spice/comtap_pass.spice
 .include spice/comtap_tgate.spice
 .include spice/comtap_ota.spice
 .include spice/comtap_pseudores.spice

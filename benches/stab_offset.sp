@@ -5,6 +5,8 @@
 * amplifier is wired here from the same cells as in comtap_amp.spice. Keep
 * the two in step.
 
+.include spice/comtap_inv.spice
+.include spice/comtap_pass.spice
 .include spice/comtap_tgate.spice
 .include spice/comtap_pseudores.spice
 .include spice/comtap_caparray.spice
@@ -16,23 +18,31 @@ vss   vss  0 0
 vmid  vmid 0 {vdd/2}
 iib   ib   0 0.5u
 ven   en   0 {vdd}
+venb  enb  0 0
 
 * outer plates on vmid through S2 and S4, as in the offset bench
 xs2   ptp  vmid en vdd vss comtap_tgate
 xs4   ptn  vmid en vdd vss comtap_tgate
 
 * amplifier, as in comtap_amp, with S5 and S6 closed and the probe at oota
-xarr  ptp ptn inp inn out vmid comtap_caparray
+xarr  ptp ptn inp inn out vmid vss comtap_caparray
 xota  vdd vss inp inn oota ib  comtap_ota
 xprp  inp vmid vss comtap_pseudores
 xprn  inn out  vss comtap_pseudores
-xs5   inp vmid en vdd vss comtap_tgate
-xs6   inn out  en vdd vss comtap_tgate
+xs5   inp vmid en enb vdd vss comtap_pass
+xs6   inn out  en enb vdd vss comtap_pass
 cw_inp     inp vss 20f
 cw_inn     inn vss 20f
 cw_out     out vss 50f
 cw_out_inn out inn 0.5f
 cload out 0 5p
+
+* well junctions, as the benches add them to the drawn core
+xjcs  0 xota.cs     sky130_fd_pr__model__parasitic__diode_pd2nw area=3000 perim=220
+xjpa  0 xprp.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
+xjpb  0 xprp.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
+xjna  0 xprn.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
+xjnb  0 xprn.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
 
 * Middlebrook double-injection probe
 vprobe out  oota dc 0 ac 1

@@ -2,6 +2,8 @@
 * stab_ref.sp    loop gain of the mid-supply buffer on its loads
 * ============================================================================
 
+.include spice/comtap_inv.spice
+.include spice/comtap_pass.spice
 .include spice/comtap_tgate.spice
 .include spice/comtap_bias.spice
 .include spice/comtap_refbuf.spice

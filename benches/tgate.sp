@@ -2,6 +2,8 @@
 * tgate.sp    switches, decoder truth table and test-network modes
 * ============================================================================
 
+.include spice/comtap_inv.spice
+.include spice/comtap_pass.spice
 .include spice/comtap_tgate.spice
 .include spice/comtap_tmdec.spice
 .include spice/comtap_atbbuf.spice
