@@ -1,0 +1,42 @@
+# ============================================================================
+# devices.tcl    kit device placement and wiring shorthands
+# ============================================================================
+# Coordinates are Magic internal units of 5 nm (200 to the micron).
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+file mkdir [file join $root build layout]
+cd [file join $root build layout]
+
+# One kit device with its own origin at x y. The generator puts the lower
+# left of the cell's fixed box at the box corner, so the instance is moved
+# by the difference. Moves are given in microns.
+proc device {kind name x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$args
+    select cell $name
+    set fixed [cellname property [instance list celldef] FIXED_BBOX]
+    set placed [instance list abutment]
+    set dx [expr {($x - [lindex $placed 0] + [lindex $fixed 0]) / 200.0}]
+    set dy [expr {($y - [lindex $placed 1] + [lindex $fixed 1]) / 200.0}]
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    select clear
+}
+
+# A fresh cell, never the copy that an earlier build left on disk
+proc fresh {name} {
+    file delete -force $name.mag
+    load $name -force
+    snap internal
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc pin {name layer number x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make $number
+}
