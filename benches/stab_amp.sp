@@ -29,8 +29,8 @@ cen   vmid ptn 47n
 * amplifier, as in comtap_amp, with the probe between oota and out
 xarr  ptp ptn inp inn out vmid vss comtap_caparray
 xota  vdd vss inp inn oota ib  comtap_ota
-xprp  inp vmid vss comtap_pseudores
-xprn  inn out  vss comtap_pseudores
+xprp  inp vmid comtap_pseudores
+xprn  inn out comtap_pseudores
 xs5   inp vmid s56n s56p vdd vss comtap_pass
 xs6   inn out  s56n s56p vdd vss comtap_pass
 cw_inp     inp vss 20f

@@ -23,6 +23,10 @@ rect metal1 135   -78 865  6
 rect metal1 -450  -78 -135 6
 rect metal1 1135  -78 1450 6
 
+net well_a locali -17  87 17  160
+net well_b locali 983 87 1017 160
+net middle metal1 400 -78 600 6
+
 pin a metal1 1 -450 -78 -400 6
 pin b metal1 2 1400 -78 1450 6
 

@@ -1,7 +1,9 @@
 # ============================================================================
 # devices.tcl    kit device placement and wiring shorthands
 # ============================================================================
-# Coordinates are Magic internal units of 5 nm (200 to the micron).
+# Coordinates are Magic internal units of 5 nm (200 to the micron), given
+# with the i suffix so that the snap setting never changes how cells are
+# written.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 file mkdir [file join $root build layout]
@@ -27,16 +29,22 @@ proc device {kind name x y args} {
 proc fresh {name} {
     file delete -force $name.mag
     load $name -force
-    snap internal
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
+    box ${x0}i ${y0}i ${x1}i ${y1}i
     paint $layer
 }
 
+# An inner net named as in the schematic, so that probes find it after
+# extraction
+proc net {name layer x0 y0 x1 y1} {
+    box ${x0}i ${y0}i ${x1}i ${y1}i
+    label $name c $layer
+}
+
 proc pin {name layer number x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
+    box ${x0}i ${y0}i ${x1}i ${y1}i
     label $name c $layer
     port make $number
 }

@@ -11,8 +11,8 @@ xarr ptp ptn inp inn out vmid vss comtap_caparray
 xota vdd vss inp inn out ib       comtap_ota
 
 * pseudo-resistors, inner node on a on both sides
-xprp inp vmid vss comtap_pseudores
-xprn inn out  vss comtap_pseudores
+xprp inp vmid comtap_pseudores
+xprn inn out comtap_pseudores
 
 * restore switches S5 and S6, a mirrored pair
 * Both gates are ports, so a soft release can drive them from outside.

@@ -8,7 +8,7 @@
 * diffusion size raise it. The wells' junctions to the substrate are not
 * extracted from layout, so the benches add them.
 
-.subckt comtap_pseudores a b vss
+.subckt comtap_pseudores a b
 
 * pair on a
 xp1 a      well_a well_a well_a sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum drain on a
