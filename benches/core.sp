@@ -81,30 +81,6 @@ noise v(out) vsp dec 40 1 1k 1
 setplot noise2
 let vn_uvrms = inoise_total * 1e6
 
-* integrated shares of the main devices
-let nz_xinp   = "inoise_total.m.xdut.xota.xinp.msky130_fd_pr__pfet_01v8_lvt" * 1e6
-let nz_xinn   = "inoise_total.m.xdut.xota.xinn.msky130_fd_pr__pfet_01v8_lvt" * 1e6
-let nz_xskp1  = "inoise_total.m.xdut.xota.xskp1.msky130_fd_pr__nfet_01v8" * 1e6
-let nz_xskp2  = "inoise_total.m.xdut.xota.xskp2.msky130_fd_pr__nfet_01v8" * 1e6
-let nz_xskp3  = "inoise_total.m.xdut.xota.xskp3.msky130_fd_pr__nfet_01v8" * 1e6
-let nz_xskn1  = "inoise_total.m.xdut.xota.xskn1.msky130_fd_pr__nfet_01v8" * 1e6
-let nz_xrskp  = "inoise_total_r.xdut.xota.xrskp.rbody" * 1e6
-let nz_xrskn  = "inoise_total_r.xdut.xota.xrskn.rbody" * 1e6
-let nz_xmpp   = "inoise_total.m.xdut.xota.xmpp.msky130_fd_pr__pfet_01v8_lvt" * 1e6
-let nz_xmpn   = "inoise_total.m.xdut.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt" * 1e6
-let nz_xrmp   = "inoise_total_r.xdut.xota.xrmp.rbody" * 1e6
-let nz_xrmn   = "inoise_total_r.xdut.xota.xrmn.rbody" * 1e6
-let nz_xcnp   = "inoise_total.m.xdut.xota.xcnp.msky130_fd_pr__nfet_01v8" * 1e6
-let nz_xcnn   = "inoise_total.m.xdut.xota.xcnn.msky130_fd_pr__nfet_01v8" * 1e6
-let nz_xprp   = "inoise_total.m.xdut.xprp.xp1.msky130_fd_pr__pfet_01v8" * 1e6
-let nz_xprn   = "inoise_total.m.xdut.xprn.xp1.msky130_fd_pr__pfet_01v8" * 1e6
-echo "noise share, input pair    xinp $&nz_xinp xinn $&nz_xinn uVrms"
-echo "noise share, sink stacks   xskp1 $&nz_xskp1 xskp2 $&nz_xskp2 xskp3 $&nz_xskp3 xskn1 $&nz_xskn1 uVrms"
-echo "noise share, sink resistor xrskp $&nz_xrskp xrskn $&nz_xrskn uVrms"
-echo "noise share, mirror        xmpp $&nz_xmpp xmpn $&nz_xmpn xrmp $&nz_xrmp xrmn $&nz_xrmn uVrms"
-echo "noise share, cascodes      xcnp $&nz_xcnp xcnn $&nz_xcnn uVrms"
-echo "noise share, pseudo-res    xprp.xp1 $&nz_xprp xprn.xp1 $&nz_xprn uVrms"
-
 * figures
 if $opgood = 1
   echo "iota_ua = $&op1.iota_ua"

@@ -23,46 +23,15 @@ rforce_p xdut.xamp.inp force_p 1e18
 vforce_p force_p xdut.vmid 40m
 
 .control
-let margin_mv = 10
-let worst_mv = 10
+
 * inputs at rest
+* The buffer's stacks are read here by name. The drawn core's devices are
+* renumbered by extraction, so the device table printed after each operating
+* point is matched to its schematic by post.py.
 op
 let idd_ua = -i(vdd) * 1e6
 echo "idd_ua = $&idd_ua"
 let worst_mv = 10000
-let xamp_xota_xtail = (abs(@m.xdut.xamp.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xtail $&xamp_xota_xtail mV"
-let worst_mv = min(worst_mv, xamp_xota_xtail)
-let xamp_xota_xinp = (abs(@m.xdut.xamp.xota.xinp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xinp $&xamp_xota_xinp mV"
-let worst_mv = min(worst_mv, xamp_xota_xinp)
-let xamp_xota_xinn = (abs(@m.xdut.xamp.xota.xinn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xinn $&xamp_xota_xinn mV"
-let worst_mv = min(worst_mv, xamp_xota_xinn)
-let xamp_xota_xskp1 = (abs(@m.xdut.xamp.xota.xskp1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xota.xskp1.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xskp1 $&xamp_xota_xskp1 mV"
-let worst_mv = min(worst_mv, xamp_xota_xskp1)
-let xamp_xota_xskn1 = (abs(@m.xdut.xamp.xota.xskn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xota.xskn1.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xskn1 $&xamp_xota_xskn1 mV"
-let worst_mv = min(worst_mv, xamp_xota_xskn1)
-let xamp_xota_xcnp = (abs(@m.xdut.xamp.xota.xcnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xota.xcnp.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xcnp $&xamp_xota_xcnp mV"
-let worst_mv = min(worst_mv, xamp_xota_xcnp)
-let xamp_xota_xcnn = (abs(@m.xdut.xamp.xota.xcnn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xota.xcnn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xcnn $&xamp_xota_xcnn mV"
-let worst_mv = min(worst_mv, xamp_xota_xcnn)
-let xamp_xota_xcpp = (abs(@m.xdut.xamp.xota.xcpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xcpp $&xamp_xota_xcpp mV"
-let worst_mv = min(worst_mv, xamp_xota_xcpp)
-let xamp_xota_xcpn = (abs(@m.xdut.xamp.xota.xcpn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xcpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xcpn $&xamp_xota_xcpn mV"
-let worst_mv = min(worst_mv, xamp_xota_xcpn)
-let xamp_xota_xmpp = (abs(@m.xdut.xamp.xota.xmpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xmpp $&xamp_xota_xmpp mV"
-let worst_mv = min(worst_mv, xamp_xota_xmpp)
-let xamp_xota_xmpn = (abs(@m.xdut.xamp.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xmpn $&xamp_xota_xmpn mV"
-let worst_mv = min(worst_mv, xamp_xota_xmpn)
 let xmid_xbuf_xtaila = (abs(@m.xdut.xmid.xbuf.xtaila.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmid.xbuf.xtaila.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 echo "stack xdut.xmid.xbuf.xtaila $&xmid_xbuf_xtaila mV"
 let worst_mv = min(worst_mv, xmid_xbuf_xtaila)
@@ -81,8 +50,11 @@ let worst_mv = min(worst_mv, xmid_xbuf_xdrv)
 let xmid_xbuf_xsrca = (abs(@m.xdut.xmid.xbuf.xsrca.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmid.xbuf.xsrca.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 echo "stack xdut.xmid.xbuf.xsrca $&xmid_xbuf_xsrca mV"
 let worst_mv = min(worst_mv, xmid_xbuf_xsrca)
-let margin_mv = worst_mv
-echo "margin_mv = $&margin_mv"
+let buffer_margin_mv = worst_mv
+echo "buffer_margin_mv = $&buffer_margin_mv"
+set width=400
+echo "headroom state rest"
+show m : vds vdsat
 
 * inputs at the common-mode peak
 alter rforce_p = 1m
@@ -90,39 +62,6 @@ op
 let cm_shift_mv = (v(xdut.xamp.inn) - v(xdut.vmid)) * 1e3
 echo "cm_shift_mv = $&cm_shift_mv"
 let worst_mv = 10000
-let xamp_xota_xtail = (abs(@m.xdut.xamp.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xtail $&xamp_xota_xtail mV"
-let worst_mv = min(worst_mv, xamp_xota_xtail)
-let xamp_xota_xinp = (abs(@m.xdut.xamp.xota.xinp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xinp $&xamp_xota_xinp mV"
-let worst_mv = min(worst_mv, xamp_xota_xinp)
-let xamp_xota_xinn = (abs(@m.xdut.xamp.xota.xinn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xinn $&xamp_xota_xinn mV"
-let worst_mv = min(worst_mv, xamp_xota_xinn)
-let xamp_xota_xskp1 = (abs(@m.xdut.xamp.xota.xskp1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xota.xskp1.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xskp1 $&xamp_xota_xskp1 mV"
-let worst_mv = min(worst_mv, xamp_xota_xskp1)
-let xamp_xota_xskn1 = (abs(@m.xdut.xamp.xota.xskn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xota.xskn1.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xskn1 $&xamp_xota_xskn1 mV"
-let worst_mv = min(worst_mv, xamp_xota_xskn1)
-let xamp_xota_xcnp = (abs(@m.xdut.xamp.xota.xcnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xota.xcnp.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xcnp $&xamp_xota_xcnp mV"
-let worst_mv = min(worst_mv, xamp_xota_xcnp)
-let xamp_xota_xcnn = (abs(@m.xdut.xamp.xota.xcnn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xota.xcnn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xcnn $&xamp_xota_xcnn mV"
-let worst_mv = min(worst_mv, xamp_xota_xcnn)
-let xamp_xota_xcpp = (abs(@m.xdut.xamp.xota.xcpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xcpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xcpp $&xamp_xota_xcpp mV"
-let worst_mv = min(worst_mv, xamp_xota_xcpp)
-let xamp_xota_xcpn = (abs(@m.xdut.xamp.xota.xcpn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xcpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xcpn $&xamp_xota_xcpn mV"
-let worst_mv = min(worst_mv, xamp_xota_xcpn)
-let xamp_xota_xmpp = (abs(@m.xdut.xamp.xota.xmpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xmpp $&xamp_xota_xmpp mV"
-let worst_mv = min(worst_mv, xamp_xota_xmpp)
-let xamp_xota_xmpn = (abs(@m.xdut.xamp.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-echo "stack xdut.xamp.xota.xmpn $&xamp_xota_xmpn mV"
-let worst_mv = min(worst_mv, xamp_xota_xmpn)
 let xmid_xbuf_xtaila = (abs(@m.xdut.xmid.xbuf.xtaila.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmid.xbuf.xtaila.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 echo "stack xdut.xmid.xbuf.xtaila $&xmid_xbuf_xtaila mV"
 let worst_mv = min(worst_mv, xmid_xbuf_xtaila)
@@ -141,8 +80,11 @@ let worst_mv = min(worst_mv, xmid_xbuf_xdrv)
 let xmid_xbuf_xsrca = (abs(@m.xdut.xmid.xbuf.xsrca.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmid.xbuf.xsrca.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
 echo "stack xdut.xmid.xbuf.xsrca $&xmid_xbuf_xsrca mV"
 let worst_mv = min(worst_mv, xmid_xbuf_xsrca)
-let margin_mv = worst_mv
-echo "margin_mv = $&margin_mv"
+let buffer_margin_mv = worst_mv
+echo "buffer_margin_mv = $&buffer_margin_mv"
+set width=400
+echo "headroom state peak"
+show m : vds vdsat
 .endc
 
 .end

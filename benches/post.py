@@ -164,8 +164,102 @@ def post_noise(folder):
         print(f"#   {name:64s} {value * 1e6:7.3f} uVrms {100 * value ** 2 / total ** 2:5.1f} %")
 
 
+# Stacks of the drawn core whose margin above saturation is judged
+CORE_STACKS = ["xtail", "xinp", "xinn", "xskp1", "xskn1", "xcnp", "xcnn",
+               "xcpp", "xcpn", "xmpp", "xmpn"]
+CORE_PATH = "xdut.xamp"
+
+
+def device_table(log):
+    """vds and vdsat of every MOS instance, for each state the deck names."""
+    states = {}
+    state = None
+    instances = []
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if line.startswith("headroom state "):
+            state = states.setdefault(fields[2], {})
+        elif state is not None and fields[0] == "model":
+            instances = [field.split(":")[0].lower() for field in fields[1:]]
+        elif state is not None and fields[0] in ("vds", "vdsat") and instances:
+            if len(fields) - 1 != len(instances):
+                raise PostError(f"device table row does not fit its header: {line.strip()}")
+            for instance, value in zip(instances, fields[1:]):
+                state.setdefault(instance, {})[fields[0]] = float(value)
+    if not states:
+        raise PostError("run.log holds no device table")
+    return states
+
+
+def subcircuit(text, name):
+    """Element lines of one subcircuit, continuation lines joined."""
+    lines = []
+    inside = False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.lower().startswith(".subckt") and line.split()[1].lower() == name:
+            inside = True
+        elif inside and line.lower().startswith(".ends"):
+            return lines
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside and line and line[0] not in "*.":
+            lines.append(line.split("$")[0].split())
+    raise PostError(f"no subcircuit {name}")
+
+
+def core_devices(netlist):
+    """Instance paths of each core stack, from the extracted or schematic core."""
+    amp = subcircuit((ROOT / "spice" / "comtap_amp.spice").read_text(), "comtap_amp")
+    ota_line = next(line for line in amp if line[-1].lower() == "comtap_ota")
+    ota = subcircuit((ROOT / "spice" / "comtap_ota.spice").read_text(), "comtap_ota")
+    ports = dict(zip(["vdd", "vss", "inp", "inn", "out", "ib"], ota_line[1:-1]))
+    schematic = {line[0].lower(): line[1:6] for line in ota}
+
+    # With no drawn core in the run's cells, the deck's own schematic serves.
+    if not re.search(r"^\.subckt\s+comtap_amp\s", netlist, re.M | re.I):
+        return {name: [f"{CORE_PATH}.{ota_line[0]}.{name}".lower()] for name in CORE_STACKS}
+    built = subcircuit(netlist, "comtap_amp")
+    if any(line[-1].lower() == "comtap_ota" for line in built):
+        return {name: [f"{CORE_PATH}.{ota_line[0]}.{name}".lower()] for name in CORE_STACKS}
+
+    found = {}
+    for name in CORE_STACKS:
+        drain, gate, source, _, model = schematic[name]
+        nets = [ports.get(net, f"{ota_line[0]}_{net}").lower() for net in (drain, gate, source)]
+        found[name] = [f"{CORE_PATH}.{line[0]}".lower() for line in built
+                       if len(line) > 5 and line[5].lower() == model.lower()
+                       and line[2].lower() == nets[1]
+                       and {line[1].lower(), line[3].lower()} == {nets[0], nets[2]}]
+        if not found[name]:
+            raise PostError(f"no extracted device matches {name}")
+    return found
+
+
+def post_headroom(folder):
+    log = read_log(folder)
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise PostError(f"no cells.spice in {folder}")
+    stacks = core_devices(netlist.read_text())
+    figure(log, "buffer_margin_mv")
+    buffer_values = re.findall(rf"^buffer_margin_mv\s*=\s*({NUMBER})\s*$", log, re.M)
+    worst = min(float(value) for value in buffer_values)
+    for state, table in device_table(log).items():
+        for name, instances in stacks.items():
+            missing = [instance for instance in instances if instance not in table]
+            if missing:
+                raise PostError(f"device table lacks {missing[0]}")
+            margin = min(abs(table[i]["vds"]) - abs(table[i]["vdsat"]) for i in instances) * 1e3
+            print(f"# stack {name} at {state}: {margin:.1f} mV over {len(instances)} devices")
+            worst = min(worst, margin)
+    print(f"margin_mv = {worst:.2f}")
+
+
 POSTS = {"offset": post_offset, "gain": post_gain, "function": post_function,
-         "thd": post_thd, "noise": post_noise}
+         "thd": post_thd, "noise": post_noise, "headroom": post_headroom}
 
 
 def main(argv):

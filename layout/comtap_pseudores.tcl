@@ -8,26 +8,26 @@ fresh comtap_pseudores
 
 # two back-to-back pairs, each in its own well
 # Each pair is one two-finger device: the shared centre strip is the well
-# node and the outer strips are the two ends. Their wells sit 1.75 um apart.
-foreach {name x} {xpa 0 xpb 1000} {
+# node and the outer strips are the two ends. The wells sit 1.75 um apart.
+foreach {name x} {xpa 0 xpb 5} {
     device pfet_01v8 $name $x 0 w 0.42 l 0.5 nf 2 topc 1 botc 0
 
     # gates, centre strip and well ring on li
-    rect locali [expr {$x - 129}] 53 [expr {$x + 129}] 87
-    rect locali [expr {$x - 17}]  0  [expr {$x + 17}]  53
-    rect locali [expr {$x - 17}]  87 [expr {$x + 17}]  160
+    rect locali [expr {$x - 0.645}] 0.265 [expr {$x + 0.645}] 0.435
+    rect locali [expr {$x - 0.085}] 0     [expr {$x + 0.085}] 0.265
+    rect locali [expr {$x - 0.085}] 0.435 [expr {$x + 0.085}] 0.8
 }
 
 # middle node and ends
-rect metal1 135   -78 865  6
-rect metal1 -450  -78 -135 6
-rect metal1 1135  -78 1450 6
+rect metal1  0.675 -0.39  4.325 0.03
+rect metal1 -2.25  -0.39 -0.675 0.03
+rect metal1  5.675 -0.39  7.25  0.03
 
-net well_a locali -17  87 17  160
-net well_b locali 983 87 1017 160
-net middle metal1 400 -78 600 6
+net well_a locali -0.085 0.435 0.085 0.8
+net well_b locali  4.915 0.435 5.085 0.8
+net middle metal1  2     -0.39 3     0.03
 
-pin a metal1 1 -450 -78 -400 6
-pin b metal1 2 1400 -78 1450 6
+pin a metal1 1 -2.25 -0.39 -2    0.03
+pin b metal1 2  7    -0.39  7.25 0.03
 
 writeall force

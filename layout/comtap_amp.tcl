@@ -1,0 +1,192 @@
+# ============================================================================
+# comtap_amp.tcl    drawn amplifier core: array, OTA, switches
+# ============================================================================
+# Run from the repository root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comtap_amp.tcl
+
+set here [file dirname [file normalize [info script]]]
+foreach block {comtap_pseudores comtap_pass comtap_caparray comtap_ota} {
+    source [file join $here $block.tcl]
+}
+source [file join $here devices.tcl]
+
+# ============================================================================
+# Wiring shorthands (um)
+# ============================================================================
+
+proc cut {via size pad lower upper x y} {
+    set h [expr {$pad / 2.0}]
+    rect $lower [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect $upper [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set h [expr {$size / 2.0}]
+    rect $via [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc via1 {x y} {cut via1 0.26 0.42 metal1 metal2 $x $y}
+proc via2 {x y} {cut via2 0.28 0.5  metal2 metal3 $x $y}
+proc via3 {x y} {cut via3 0.32 0.6  metal3 metal4 $x $y}
+
+# A block with its own origin at x y, mirrored left to right with h
+proc place {cell name x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell {*}$args child 0 0
+    identify $name
+    select clear
+}
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+# The array sits above the OTA, both centred on x = 156.59. The strip
+# between them holds S5 and the positive pseudo-resistor on the left and
+# their mirror images, S6 and the negative one, on the right.
+
+fresh comtap_amp
+
+set centre  156.59
+set array_y 180.0
+set s5_x    137.0
+set s5_y    163.0
+set pr_x    131.0
+set pr_y    174.0
+proc mirror {x} {expr {2 * $::centre - $x}}
+
+place comtap_ota       xota $centre 0
+place comtap_caparray  xarr 0 $array_y
+place comtap_pass      xs5  $s5_x $s5_y
+place comtap_pass      xs6  [mirror $s5_x] $s5_y h
+place comtap_pseudores xprp $pr_x $pr_y
+place comtap_pseudores xprn [mirror $pr_x] $pr_y h
+
+# ============================================================================
+# Summing nodes and output
+# ============================================================================
+# inp and inn drop from the array on metal3 and turn in to the OTA pads just
+# above them. Their via3 sits below the array's pad, whose via4 takes the
+# pad itself. out reaches the OTA on a thin metal2 line that crosses the inn
+# trunk once at right angles, so its coupling to inn stays far below 1 fF.
+
+set inp_x  125.57
+set vmid_x 148.76
+set out_x  164.42
+set inn_x  187.61
+set ota_inp_x [expr {$centre - 20}]
+set ota_inn_x [expr {$centre + 20}]
+set ota_out_x [expr {$centre + 77}]
+
+foreach {x ota_x} [list $inp_x $ota_inp_x $inn_x $ota_inn_x] {
+    rect metal3 [expr {$ota_x - 1}] 147.5 [expr {$ota_x + 1}] 153
+    rect metal3 [expr {min($x, $ota_x) - 1}] 151 [expr {max($x, $ota_x) + 1}] 153
+    rect metal3 [expr {$x - 1}] 151 [expr {$x + 1}] 179.5
+    via3 $x 179
+    rect metal4 [expr {$x - 1}] 178.5 [expr {$x + 1}] 180.5
+}
+
+rect metal3 [expr {$ota_out_x - 0.5}] 147.5 [expr {$ota_out_x + 0.5}] 157.5
+via2 $ota_out_x 157
+rect metal2 $out_x 156.75 $ota_out_x 157.25
+via2 $out_x 157
+rect metal3 [expr {$out_x - 1}] 156.5 [expr {$out_x + 1}] 182
+
+rect metal3 [expr {$vmid_x - 1}] 158 [expr {$vmid_x + 1}] 182
+
+net inp metal3 [expr {$inp_x - 1}] 165 [expr {$inp_x + 1}] 166
+net inn metal3 [expr {$inn_x - 1}] 165 [expr {$inn_x + 1}] 166
+
+# ============================================================================
+# Restore switches and pseudo-resistors
+# ============================================================================
+# sign is 1 for the positive side and -1 for its mirror image.
+
+proc switch_taps {x y sign summing driven} {
+    set a [expr {$x - $sign * 0.265}]
+    set b [expr {$x + $sign * 0.265}]
+    via1 $a [expr {$y + 0.8}]
+    rect metal2 $a [expr {$y + 0.65}] $summing [expr {$y + 0.95}]
+    via2 $summing [expr {$y + 0.8}]
+    via1 $b [expr {$y + 1.8}]
+    rect metal2 $b [expr {$y + 1.65}] $driven [expr {$y + 1.95}]
+    via2 $driven [expr {$y + 1.8}]
+
+    # vss ring down to its rail
+    set ring [expr {$x - $sign * 0.79}]
+    via1 $ring [expr {$y - 0.3}]
+    rect metal2 [expr {$ring - 0.16}] 159.5 [expr {$ring + 0.16}] [expr {$y - 0.3}]
+
+    # vdd ring down to its rail on metal3
+    set ring [expr {$x + $sign * 0.89}]
+    via1 $ring [expr {$y + 5.0}]
+    rect metal2 [expr {$ring - 0.21}] [expr {$y + 4.2}] [expr {$ring + 0.21}] [expr {$y + 5.0}]
+    via2 $ring [expr {$y + 4.2}]
+    rect metal3 [expr {$ring - 0.25}] 158.75 [expr {$ring + 0.25}] [expr {$y + 4.2}]
+    via2 $ring 158.75
+
+    # gates
+    via1 $x [expr {$y - 1.0}]
+    via1 $x [expr {$y + 7.3}]
+}
+
+proc resistor_taps {x y sign summing driven} {
+    set y [expr {$y - 0.18}]
+    set a [expr {$x - $sign * 2.25}]
+    set b [expr {$x + $sign * 7.25}]
+    set a_via [expr {$summing + $sign * 1.93}]
+    set b_via [expr {$driven - $sign * 2.26}]
+    rect metal1 $a [expr {$y - 0.21}] $a_via [expr {$y + 0.21}]
+    via1 $a_via $y
+    rect metal2 $summing [expr {$y - 0.15}] $a_via [expr {$y + 0.15}]
+    via2 $summing $y
+    rect metal1 $b [expr {$y - 0.21}] $b_via [expr {$y + 0.21}]
+    via1 $b_via $y
+    rect metal2 $driven [expr {$y - 0.15}] $b_via [expr {$y + 0.15}]
+    via2 $driven $y
+}
+
+switch_taps   $s5_x          $s5_y  1 $inp_x $vmid_x
+switch_taps   [mirror $s5_x] $s5_y -1 $inn_x $out_x
+resistor_taps $pr_x          $pr_y  1 $inp_x $vmid_x
+resistor_taps [mirror $pr_x] $pr_y -1 $inn_x $out_x
+
+# gate lines of both switches
+rect metal2 $s5_x [expr {$s5_y - 1.15}] [mirror $s5_x] [expr {$s5_y - 0.85}]
+rect metal2 $s5_x [expr {$s5_y + 7.15}] [mirror $s5_x] [expr {$s5_y + 7.45}]
+
+# ============================================================================
+# Supplies and bias
+# ============================================================================
+# The OTA's rails are carried left, where vdd and vss rise on metal3 to the
+# rails of the switches. vss also reaches the dummy frame of the array on
+# metal4, because metal3 must keep 1.34 um from the MIM bottom plates.
+
+rect metal2 11   0 79 2
+rect metal2 19.5 3 79 5
+rect metal3 11   0 13 159
+via2 12 1
+via2 12 158.75
+rect metal2 11 158.5 [expr {[mirror $s5_x] - 0.6}] 159.0
+
+rect metal3 19.5 3 21.5 182.5
+via2 20.5 4
+via2 20.5 159.75
+via3 20.5 182.1
+rect metal4 19.5 181.7 21.5 183.5
+rect metal2 19.5 159.5 [expr {[mirror $s5_x] + 1.0}] 160.0
+
+rect metal2 40 114.47 [expr {$centre - 78}] 115.37
+
+# ============================================================================
+# Ports
+# ============================================================================
+
+pin vdd  metal2 1 11     0      15     2
+pin vss  metal2 2 22     3      26     5
+pin ptp  metal3 3 0      325.7  2      327.7
+pin ptn  metal3 4 311.18 323.7  313.18 325.7
+pin vmid metal3 5 147.76 158    149.76 159.5
+pin out  metal3 6 163.42 159    165.42 160
+pin s56n metal2 7 140    [expr {$s5_y - 1.15}] 141 [expr {$s5_y - 0.85}]
+pin s56p metal2 8 140    [expr {$s5_y + 7.15}] 141 [expr {$s5_y + 7.45}]
+pin ib   metal2 9 40     114.47 42     115.37
+
+select clear
+writeall force
+gds write comtap_amp.gds
