@@ -62,8 +62,9 @@ place comtap_pseudores xprn [mirror $pr_x] $pr_y h
 # ============================================================================
 # inp and inn drop from the array on metal3 and turn in to the OTA pads just
 # above them. Their via3 sits below the array's pad, whose via4 takes the
-# pad itself. out reaches the OTA on a thin metal2 line that crosses the inn
-# trunk once at right angles, so its coupling to inn stays far below 1 fF.
+# pad itself. out reaches the OTA on a thin metal2 line that crosses inn
+# once, at right angles and under a metal4 hop, which keeps that crossing
+# under 0.1 fF of the 1 fF that out may add to inn.
 
 set inp_x  125.57
 set vmid_x 148.76
@@ -74,16 +75,23 @@ set ota_inn_x [expr {$centre + 20}]
 set ota_out_x [expr {$centre + 77}]
 
 foreach {x ota_x} [list $inp_x $ota_inp_x $inn_x $ota_inn_x] {
-    rect metal3 [expr {$ota_x - 1}] 147.5 [expr {$ota_x + 1}] 153
-    rect metal3 [expr {min($x, $ota_x) - 1}] 151 [expr {max($x, $ota_x) + 1}] 153
-    rect metal3 [expr {$x - 1}] 151 [expr {$x + 1}] 179.5
+    rect metal3 [expr {$ota_x - 1}] 147.5 [expr {$ota_x + 1}] 152
+    rect metal3 [expr {min($x, $ota_x) - 1}] 150 [expr {max($x, $ota_x) + 1}] 152
+    rect metal3 [expr {$x - 1}] 150 [expr {$x + 1}] 179.5
     via3 $x 179
     rect metal4 [expr {$x - 1}] 178.5 [expr {$x + 1}] 180.5
 }
 
+# inn hops onto metal4 where out passes under it
+box [expr {$inn_x - 1}]um 152um [expr {$inn_x + 1}]um 158.5um
+erase metal3
+via3 $inn_x 151.4
+via3 $inn_x 158.8
+rect metal4 [expr {$inn_x - 0.3}] 150.9 [expr {$inn_x + 0.3}] 159.1
+
 rect metal3 [expr {$ota_out_x - 0.5}] 147.5 [expr {$ota_out_x + 0.5}] 157.5
 via2 $ota_out_x 157
-rect metal2 $out_x 156.75 $ota_out_x 157.25
+rect metal2 $out_x 156.85 $ota_out_x 157.15
 via2 $out_x 157
 rect metal3 [expr {$out_x - 1}] 156.5 [expr {$out_x + 1}] 182
 
@@ -100,12 +108,12 @@ net inn metal3 [expr {$inn_x - 1}] 165 [expr {$inn_x + 1}] 166
 proc switch_taps {x y sign summing driven} {
     set a [expr {$x - $sign * 0.265}]
     set b [expr {$x + $sign * 0.265}]
-    via1 $a [expr {$y + 0.8}]
-    rect metal2 $a [expr {$y + 0.65}] $summing [expr {$y + 0.95}]
-    via2 $summing [expr {$y + 0.8}]
-    via1 $b [expr {$y + 1.8}]
-    rect metal2 $b [expr {$y + 1.65}] $driven [expr {$y + 1.95}]
-    via2 $driven [expr {$y + 1.8}]
+    via1 $a [expr {$y + 1.05}]
+    rect metal2 $a [expr {$y + 0.9}] $summing [expr {$y + 1.2}]
+    via2 $summing [expr {$y + 1.05}]
+    via1 $b [expr {$y + 0.35}]
+    rect metal2 $b [expr {$y + 0.2}] $driven [expr {$y + 0.5}]
+    via2 $driven [expr {$y + 0.35}]
 
     # vss ring down to its rail
     set ring [expr {$x - $sign * 0.79}]
