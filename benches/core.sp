@@ -28,11 +28,11 @@ xdut  vdd vss ptp ptn vmid out s56n s56p ib comtap_amp
 cload out 0 5p
 
 * well junctions, not extracted from layout
-xjcs  0 xdut.xota.cs     sky130_fd_pr__model__parasitic__diode_pd2nw area=3000 perim=220
-xjpa  0 xdut.xprp.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
-xjpb  0 xdut.xprp.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
-xjna  0 xdut.xprn.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
-xjnb  0 xdut.xprn.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
+xjcs  0 xdut.xota.cs     sky130_fd_pr__model__parasitic__diode_pd2nw area=2802 perim=260.5
+xjpa  0 xdut.xprp.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjpb  0 xdut.xprp.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjna  0 xdut.xprn.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjnb  0 xdut.xprn.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
 
 * DC anchors
 * Newton cannot settle the TOhm nodes at gmin 1e-18, because gmin stepping

@@ -32,28 +32,21 @@ cload out 0 5p
 cbus  atb 0 50p
 rbus  atb 0 1meg
 
-* well junctions of the drawn core
-* Magic extracts no junction from a well to the substrate, so the input
-* pair's well and the pseudo-resistor wells get theirs here, sized from the
-* drawn wells.
-xjcs  0 xdut.xamp.xota.cs     sky130_fd_pr__model__parasitic__diode_pd2nw area=3000 perim=220
-xjpa  0 xdut.xamp.xprp.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
-xjpb  0 xdut.xamp.xprp.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
-xjna  0 xdut.xamp.xprn.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
-xjnb  0 xdut.xamp.xprn.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
+.include benches/wells.inc
 
 * DC anchors of the pseudo-resistor wells
+* Inner nets of the drawn core are named as in its extracted netlist.
 * At gmin 1e-18 Newton cannot solve the wells and middle nodes of the
 * pseudo-resistors, whose only paths are junctions at zero bias, and ngspice
 * then falls back to a transient operating point far from DC with no error.
 * Each such node is tied to the outer end of its pseudo-resistor by 1e30 H,
 * a short at DC and open at every frequency of interest.
-lanchor_pa  xdut.xamp.xprp.well_a  xdut.xamp.inp  1e30
-lanchor_pm  xdut.xamp.xprp.middle  xdut.xamp.inp  1e30
-lanchor_pb  xdut.xamp.xprp.well_b  xdut.xamp.inp  1e30
-lanchor_na  xdut.xamp.xprn.well_a  xdut.xamp.inn  1e30
-lanchor_nm  xdut.xamp.xprn.middle  xdut.xamp.inn  1e30
-lanchor_nb  xdut.xamp.xprn.well_b  xdut.xamp.inn  1e30
+lanchor_pa  xdut.xamp.xprp_well_a  xdut.xamp.inp  1e30
+lanchor_pm  xdut.xamp.xprp_middle  xdut.xamp.inp  1e30
+lanchor_pb  xdut.xamp.xprp_well_b  xdut.xamp.inp  1e30
+lanchor_na  xdut.xamp.xprn_well_a  xdut.xamp.inn  1e30
+lanchor_nm  xdut.xamp.xprn_middle  xdut.xamp.inn  1e30
+lanchor_nb  xdut.xamp.xprn_well_b  xdut.xamp.inn  1e30
 
 * DC anchors of inp and inn, below 50 C only
 * Below 50 C the pseudo-resistors reach 1e14 to 1e16 Ohm and the wells leak

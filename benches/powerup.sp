@@ -36,6 +36,8 @@ cload  out 0 5p
 cbus   atb 0 50p
 rbus   atb 0 1meg
 
+.include benches/wells.inc
+
 .control
 save v(out) v(xdut.vmid)
 tran 1u 2.3m

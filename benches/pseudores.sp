@@ -13,8 +13,8 @@ xdut  a b comtap_pseudores
 * well junctions, drawn minimum well around one pair and its tap
 * At 70 C each leaks about as much as the drains, which shifts a floating a
 * by some 75 mV, so they must be modelled.
-xjwa  vss xdut.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0 perim=10.0
-xjwb  vss xdut.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0 perim=10.0
+xjwa  vss xdut.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjwb  vss xdut.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
 
 * DC anchors, below 50 C only
 * At 0 C gmin stepping fails on the inner nodes, so both wells are tied to b

@@ -40,11 +40,11 @@ cw_out_inn out inn 0.5f
 cload out 0 5p
 
 * well junctions, as the benches add them to the drawn core
-xjcs  0 xota.cs     sky130_fd_pr__model__parasitic__diode_pd2nw area=3000 perim=220
-xjpa  0 xprp.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
-xjpb  0 xprp.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
-xjna  0 xprn.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
-xjnb  0 xprn.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=6.0  perim=10.0
+xjcs  0 xota.cs     sky130_fd_pr__model__parasitic__diode_pd2nw area=2802 perim=260.5
+xjpa  0 xprp.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjpb  0 xprp.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjna  0 xprn.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjnb  0 xprn.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
 
 * Middlebrook double-injection probe
 vprobe out  oota dc 0 ac 1
