@@ -4,12 +4,15 @@
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/comtap.toml
+CONFIGS  := $(wildcard signoff/*.toml)
 BENCHES  := $(shell awk '/^\[\[bench\]\]/ {b = 1; next} b && /^name/ {gsub(/"/, "", $$3); print $$3; b = 0}' $(CONFIG))
 
-.PHONY: all setup netlists test characterise signoff clean
+.PHONY: all setup netlists layout test characterise crossings signoff clean
 
-all: netlists
+all: netlists layout
 
 # ============================================================================
 # Set-up
@@ -33,6 +36,21 @@ netlists: setup
 	cmp build/netlists/comtap_caparray.spice spice/comtap_caparray.spice
 
 # ============================================================================
+# Drawn core
+# ============================================================================
+
+# The whole folder is drawn afresh, because Magic would otherwise read the
+# cells that an earlier build left there.
+layout: build/layout/comtap_amp.mag
+
+build/layout/comtap_amp.mag: $(wildcard layout/*.tcl)
+	rm -rf build/layout
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/comtap_amp.tcl </dev/null >build/layout/magic.log 2>&1
+	! grep -E "^Error|invalid command|can't read" build/layout/magic.log
+	test -s build/layout/comtap_amp.gds
+
+# ============================================================================
 # Tests and runs
 # ============================================================================
 
@@ -41,15 +59,49 @@ test: setup netlists
 
 # Every bench at the typical corner, each followed by its table of rows;
 # fails at the end if any bench missed a row.
-characterise: setup netlists
+characterise: setup netlists layout
 	@status=0; for bench in $(BENCHES); do \
 	    echo "== $$bench"; \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || status=1; \
 	    cat build/signoff/comtap.sim.$$bench/spec/table.md || status=1; \
 	done; exit $$status
 
-signoff: setup netlists
-	$(SIGNOFF) run $(CONFIG)
+# The shortest bench of each block at the corner crossings, outside CI, one
+# run at a time. A missed row is listed at the end and does not fail the
+# target, but a run that gave no figure does.
+crossings: setup netlists layout
+	@start=$$(date +%s); misses=""; failures=""; \
+	for corner in ss_hot_low ff_hot_low ss_passive_low ff_passive_high; do \
+	    benches="ac headroom pseudores tgate startup midref stab_ref stab_bus stab_amp stab_offset psrr offset cmrr"; \
+	    if [ $$corner = ss_hot_low ]; then benches="$$benches noise"; fi; \
+	    for bench in $$benches; do \
+	        out=build/crossings/$$corner/$$bench; \
+	        table=$$out/spec/table.md; \
+	        rm -rf $$out; \
+	        echo "== $$bench at $$corner"; \
+	        $(SIGNOFF) sim crossings/comtap_crossings.toml $$bench --corner $$corner \
+	            --samples 0 -j 1 --out $$out; \
+	        code=$$?; \
+	        cat $$table 2>/dev/null; \
+	        if [ ! -f $$table ] || grep -q "| not measured" $$table || \
+	           { [ $$code -ne 0 ] && ! grep -q "| missed" $$table; }; then \
+	            failures="$$failures $$bench@$$corner"; \
+	        elif grep -q "| missed" $$table; then \
+	            misses="$$misses $$bench@$$corner"; \
+	        fi; \
+	    done; \
+	done; \
+	echo "== missed rows in:$${misses:- none}"; \
+	echo "== runs without a figure:$${failures:- none}"; \
+	echo "== $$(( $$(date +%s) - start )) s"; \
+	[ -z "$$failures" ]
+
+signoff: setup netlists layout
+	@status=0; for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    $(SIGNOFF) run $$config || status=1; \
+	    echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -356,8 +356,10 @@ proc ota::draw {} {
         ota::fet xskp$n nfet_01v8 -$x $y_sink 44 20 1 viagt 100 viagb 0
         ota::fet xskn$n nfet_01v8  $x $y_sink 44 20 1 viagt 100 viagb 0
     }
-    ota::res xrskp -74.93 $y_sink 40 1 viagt 100 viagb 100
-    ota::res xrskn  74.93 $y_sink 40 1 viagt 100 viagb 100
+    # Sink resistors are two 20 um pieces, the replica's unit, so that the
+    # 11:1 ratio of sink to replica holds with each piece's head resistance.
+    ota::res xrskp -74.93 $y_sink 20 2 viagt 100 viagb 100
+    ota::res xrskn  74.93 $y_sink 20 2 viagt 100 viagb 100
     ota::fet xcnp nfet_01v8 -4 $y_casc 8 4 1 viagt 100 viagb 0
     ota::fet xcnn nfet_01v8  4 $y_casc 8 4 1 viagt 100 viagb 0
 
@@ -370,12 +372,13 @@ proc ota::draw {} {
             [ota::ring_y xsk${side}1 top] 0.23
     }
 
-    # sink resistors to the outer strips and vss
-    foreach {r m k} {xrskp xskp3 0 xrskn xskn3 1} {
-        ota::hwire metal1 [ota::piece_x $r 0] [ota::strip_x $m $k] [ota::head_y $r top] 0.3
-        ota::vwire metal1 [ota::piece_x $r 0] [ota::ring_y $r bot] [ota::head_y $r bot] 0.25
+    # sink resistors: inner piece to the outer strip, outer piece to vss
+    foreach {r m k inner outer} {xrskp xskp3 0 1 0 xrskn xskn3 1 0 1} {
+        ota::chain $r top
+        ota::hwire metal1 [ota::piece_x $r $inner] [ota::strip_x $m $k] [ota::head_y $r top] 0.3
+        ota::vwire metal1 [ota::piece_x $r $outer] [ota::head_y $r top] [ota::ring_y $r top] 0.25
         set x [expr {[ota::strip_x $m $k] + ($k == 0 ? -0.26 : 0.26)}]
-        ota::rect metal1 [ota::piece_x $r 0] [expr {[ota::ring_y $r top] - 0.115}] \
+        ota::rect metal1 [ota::piece_x $r $outer] [expr {[ota::ring_y $r top] - 0.115}] \
             $x [expr {[ota::ring_y $m top] + 0.115}]
     }
 
@@ -422,7 +425,7 @@ proc ota::draw {} {
     # ========================================================================
 
     ota::fet xrep nfet_01v8 -40 $y_rep 4 20 3 viagt 100 viagb 0
-    ota::fet xdn  nfet_01v8  44 $y_rep 0.42 10 4 viagt 100 viagb 0
+    ota::fet xdn  nfet_01v8  38.855 $y_rep 0.42 10 5 viagt 100 viagb 0
     foreach m {xrep xdn} {ota::gate_bar $m top}
     ota::diode xrep 0 top
     ota::diode xdn 0 top
@@ -445,9 +448,9 @@ proc ota::draw {} {
     ota::via1 [ota::strip_x xdn 0] $y_rep
     ota::vwire metal2 [ota::strip_x xdn 0] $y_rep $y_vbnc 0.4
 
-    # replica rings and the source of xdn4 to vss
+    # replica rings and the source of xdn5 to vss
     ota::stack -$x_vss [ota::ring_y xrep top]
-    ota::hwire metal1 [ota::strip_x xdn 4] $x_vss $y_rep 0.3
+    ota::hwire metal1 [ota::strip_x xdn 5] $x_vss $y_rep 0.3
     set y_ring [ota::ring_y xdn top]
     ota::hwire metal1 [expr {[ota::get xdn cx] + [ota::ring_x xdn] - 0.3}] $x_vss $y_ring 0.23
     ota::vwire metal1 $x_vss $y_rep $y_ring 0.3
@@ -467,7 +470,7 @@ proc ota::draw {} {
     # lengths add up exactly to the schematic values.
     ota::res xrmp  -17.6 $y_load 20    6  viagt 100 viagb 100
     ota::res xrmn   17.6 $y_load 20    6  viagt 100 viagb 100
-    ota::res xrs   -27   $y_load 21.25 12 viagt 100 viagb 100
+    ota::res xrs   -27   $y_load 18.5  12 viagt 100 viagb 100
     ota::res xrrp  -43   $y_load 20    22 viagt 100 viagb 100
     foreach {r s} {xrmp bot xrmn bot xrs bot xrrp top} {ota::chain $r $s}
 

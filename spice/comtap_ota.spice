@@ -39,7 +39,7 @@ xcnn   out    vbnc   fn     vss    sky130_fd_pr__nfet_01v8     w=8    l=4   ad=2
 * drain headroom at every corner, so no separate cascode bias is needed.
 xcpp   x      vbpc   pp     vdd    sky130_fd_pr__pfet_01v8_lvt w=16   l=1   nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16   $ small, its gates load vbpc
 xcpn   out    vbpc   pn     vdd    sky130_fd_pr__pfet_01v8_lvt w=16   l=1   nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
-xrs    x      vbpc   vss           sky130_fd_pr__res_high_po   w=0.35 l=255                                           $ 255 kOhm, splits the headroom of xcpp and xmpp at ff_hot
+xrs    x      vbpc   vss           sky130_fd_pr__res_high_po   w=0.35 l=222                                           $ 222 kOhm, splits the headroom of xcpp and xmpp at ff
 
 * degenerated PMOS mirror
 xmpp   pp     x      mp     vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=4   ad=2.32   as=2.32   pd=16.58  ps=16.58   $ short for a fast mirror pole
@@ -54,13 +54,16 @@ xrp2   rp1    vbn    rp2    vss    sky130_fd_pr__nfet_01v8     w=4    l=20  ad=1
 xrp3   rp2    vbn    rp3    vss    sky130_fd_pr__nfet_01v8     w=4    l=20  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xrrp   rp3    vss    vss           sky130_fd_pr__res_high_po   w=0.35 l=440                                           $ 11 x the sink resistor
 
-* NMOS cascode bias, about 0.42 V on the folding nodes
-* Four 10 um pieces rather than two of 20 um, because the ss model card for
-* W=0.42, L=20 stops the run on a negative pclm.
+* NMOS cascode bias, about 0.45 V on the folding nodes
+* Five 10 um pieces rather than fewer long ones, because the ss model card for
+* W=0.42, L=20 stops the run on a negative pclm. The fifth piece lifts the
+* folding nodes by some 50 mV, which the top sink devices need at ff and 70 C
+* with high resistors and at 1.62 V.
 xb2    vbnc   ib     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=8   ad=2.32   as=2.32   pd=16.58  ps=16.58   $ 0.25 uA
 xdn1   vbnc   vbnc   dn1    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xdn2   dn1    vbnc   dn2    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xdn3   dn2    vbnc   dn3    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xdn4   dn3    vbnc   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xdn4   dn3    vbnc   dn4    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xdn5   dn4    vbnc   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 .ends comtap_ota
