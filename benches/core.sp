@@ -27,12 +27,11 @@ cen   eln  ptn 47n
 xdut  vdd vss ptp ptn vmid out s56n s56p ib comtap_amp
 cload out 0 5p
 
-* well junctions, not extracted from layout
-xjcs  0 xdut.xota.cs     sky130_fd_pr__model__parasitic__diode_pd2nw area=2802 perim=260.5
-xjpa  0 xdut.xprp.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
-xjpb  0 xdut.xprp.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
-xjna  0 xdut.xprn.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
-xjnb  0 xdut.xprn.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+* well junctions of the pseudo-resistors, not extracted from layout
+xjpa  0 xdut.prp_well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjpb  0 xdut.prp_well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjna  0 xdut.prn_well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjnb  0 xdut.prn_well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
 
 * DC anchors
 * Newton cannot settle the TOhm nodes at gmin 1e-18, because gmin stepping
@@ -42,10 +41,10 @@ xjnb  0 xdut.xprn.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 p
 * 70 C reads about 12 % above the free-floating value.
 lanchor_p  xdut.inp         vmid 1e30
 lanchor_n  xdut.inn         out  1e30
-lanchor_pa xdut.xprp.well_a vmid 1e30
-lanchor_pb xdut.xprp.well_b vmid 1e30
-lanchor_na xdut.xprn.well_a out  1e30
-lanchor_nb xdut.xprn.well_b out  1e30
+lanchor_pa xdut.prp_well_a vmid 1e30
+lanchor_pb xdut.prp_well_b vmid 1e30
+lanchor_na xdut.prn_well_a out  1e30
+lanchor_nb xdut.prn_well_b out  1e30
 
 .control
 

@@ -29,8 +29,8 @@ cen   vmid ptn 47n
 * amplifier, as in comtap_amp, with the probe between oota and out
 xarr  ptp ptn inp inn out vmid vss comtap_caparray
 xota  vdd vss inp inn oota ib  comtap_ota
-xprp  inp vmid comtap_pseudores
-xprn  inn out comtap_pseudores
+xprp  inp vmid prp_well_a prp_middle prp_well_b comtap_pseudores
+xprn  inn out  prn_well_a prn_middle prn_well_b comtap_pseudores
 xs5   inp vmid s56n s56p vdd vss comtap_pass
 xs6   inn out  s56n s56p vdd vss comtap_pass
 cw_inp     inp vss 20f
@@ -41,10 +41,10 @@ cload out 0 5p
 
 * well junctions, as the benches add them to the drawn core
 xjcs  0 xota.cs     sky130_fd_pr__model__parasitic__diode_pd2nw area=2802 perim=260.5
-xjpa  0 xprp.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
-xjpb  0 xprp.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
-xjna  0 xprn.well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
-xjnb  0 xprn.well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjpa  0 prp_well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjpb  0 prp_well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjna  0 prn_well_a sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
+xjnb  0 prn_well_b sky130_fd_pr__model__parasitic__diode_pd2nw area=7.35 perim=11.0
 
 * Middlebrook double-injection probe
 vprobe out  oota dc 0 ac 1
@@ -53,10 +53,10 @@ iprobe 0    oota dc 0 ac 0
 * DC anchors, as in the core bench
 lanchor_p  inp         vmid 1e30
 lanchor_n  inn         out  1e30
-lanchor_pa xprp.well_a vmid 1e30
-lanchor_pb xprp.well_b vmid 1e30
-lanchor_na xprn.well_a out  1e30
-lanchor_nb xprn.well_b out  1e30
+lanchor_pa prp_well_a vmid 1e30
+lanchor_pb prp_well_b vmid 1e30
+lanchor_na prn_well_a out  1e30
+lanchor_nb prn_well_b out  1e30
 
 .control
 

@@ -23,11 +23,10 @@ rect metal1  0.675 -0.39  4.325 0.03
 rect metal1 -2.25  -0.39 -0.675 0.03
 rect metal1  5.675 -0.39  7.25  0.03
 
-net well_a locali -0.085 0.435 0.085 0.8
-net well_b locali  4.915 0.435 5.085 0.8
-net middle metal1  2     -0.39 3     0.03
-
-pin a metal1 1 -2.25 -0.39 -2    0.03
-pin b metal1 2  7    -0.39  7.25 0.03
+pin a      metal1 1 -2.25  -0.39 -2     0.03
+pin b      metal1 2  7     -0.39  7.25  0.03
+pin well_a locali 3 -0.085  0.435 0.085 0.8
+pin middle metal1 4  2     -0.39  3     0.03
+pin well_b locali 5  4.915  0.435 5.085 0.8
 
 writeall force

@@ -3,8 +3,6 @@
 * ============================================================================
 * Multi-finger devices carry finger-shared diffusions: drains on the nf/2
 * inner strips, sources on the nf/2+1 others, each strip 0.29 um long.
-* The pair's well junction to the substrate is not extracted from layout, so
-* the benches add it on cs with the drawn well's area.
 
 .subckt comtap_ota vdd vss inp inn out ib
 

@@ -6,9 +6,11 @@
 * whichever way the current flows. Above about 50 C the drain junctions, not
 * the channels, set the resistance, so only the device count and the drain
 * diffusion size raise it. The wells' junctions to the substrate are not
-* extracted from layout, so the benches add them.
+* extracted from layout, so the benches add them. The inner nodes are ports,
+* so that a bench reaches them by one name on the schematic and on the
+* extracted core.
 
-.subckt comtap_pseudores a b
+.subckt comtap_pseudores a b well_a middle well_b
 
 * pair on a
 xp1 a      well_a well_a well_a sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum drain on a
