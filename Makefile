@@ -7,10 +7,10 @@ SIGNOFF  ?= signoff
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/comtap.toml
-CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := $(shell awk '/^\[\[bench\]\]/ {b = 1; next} b && /^name/ {gsub(/"/, "", $$3); print $$3; b = 0}' $(CONFIG))
 
-.PHONY: all setup netlists layout test characterise crossings signoff clean
+.PHONY: all setup netlists layout plots unit-plate test characterise crossings signoff clean
 
 all: netlists layout
 
@@ -49,6 +49,16 @@ build/layout/comtap_amp.mag: $(wildcard layout/*.tcl)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/comtap_amp.tcl </dev/null >build/layout/magic.log 2>&1
 	! grep -E "^Error|invalid command|can't read" build/layout/magic.log
 	test -s build/layout/comtap_amp.gds
+
+# Plate capacitance inside one MIM unit, the constant of benches/post.py
+unit-plate:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/unit_plate.tcl </dev/null 2>&1 | grep -o "unit_plate_ff = [0-9.]*"
+
+# The committed picture of the layout, made by KLayout's own Python
+PYTHON_EXE ?= python3
+
+plots: build/layout/comtap_amp.mag
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/comtap_amp.gds doc/comtap_amp_layout.png
 
 # ============================================================================
 # Tests and runs

@@ -19,6 +19,12 @@ veln  eln_src ecm sin(-150m -0.5m 40)
 
 .control
 save v(out) v(elp_src) v(eln_src) v(ecm)
+* A 1e30 H anchor gives an ill-conditioned branch equation once the
+* transient starts, so the anchors drop to 1e12 H, still open on this run's
+* time scale.
+foreach anchor lanchor_pa lanchor_pm lanchor_pb lanchor_na lanchor_nm lanchor_nb lanchor_p lanchor_n
+  alter @$anchor[inductance] = 1e12
+end
 tran 20u 125.3m 0 20u
 set wr_singlescale
 set wr_vecnames

@@ -91,6 +91,12 @@ end
 
 * readings 1 ms after T0 - 1 mV and 1 ms after T0 + 1 mV
 alter vbase dc = level - 1m
+* A 1e30 H anchor gives an ill-conditioned branch equation once the
+* transient starts, so the anchors drop to 1e12 H, still open on this run's
+* time scale.
+foreach anchor lanchor_pa lanchor_pm lanchor_pb lanchor_na lanchor_nm lanchor_nb lanchor_p lanchor_n
+  alter @$anchor[inductance] = 1e12
+end
 tran 1u 2.105m
 meas tran bus_low find v(atb) at=1.1m
 meas tran bus_high find v(atb) at=2.105m

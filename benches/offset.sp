@@ -21,6 +21,10 @@ rforce_p xdut.xamp.inp xdut.vmid 1e18
 rforce_n xdut.xamp.inn out       1e18
 
 .control
+* Newton needs more than its default 100 iterations in mode 11 for some
+* mismatch samples.
+option itl1=1000
+
 * Vectors made before the first analysis live in the constant plot, so they
 * keep their values across every op below.
 let supply = @vdd[dc]
@@ -51,8 +55,11 @@ print reading_v10
 * open-loop offset in mode 11, switches S5 and S6 open
 * The bench wire closes the OTA at unity gain, so out sits at vmid - Vos
 * A / (1 + A), and v(inp) - v(inn) is the input that puts out at vmid to
-* within Vos / A, below 0.1 uV for every sample.
+* within Vos / A, below 0.1 uV for every sample. The part settles in mode 11
+* before the wires close, because one step from mode 10 to the closed loop
+* did not converge for every sample.
 alter vtm0 dc = supply
+op
 alter rforce_p = 1
 alter rforce_n = 1
 op

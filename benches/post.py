@@ -258,7 +258,30 @@ def post_headroom(folder):
     print(f"margin_mv = {worst:.2f}")
 
 
-POSTS = {"offset": post_offset, "gain": post_gain, "function": post_function,
+# Metal3 to metal4 capacitance that Magic extracts inside one 10 x 10 um MIM
+# unit beside the device, from layout/unit_plate.tcl (make unit-plate).
+UNIT_PLATE_FF = 9.487
+
+
+def post_core(folder):
+    """Coupling from out to inn beyond the feedback unit's own plates."""
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise PostError(f"no cells.spice in {folder}")
+    text = netlist.read_text()
+    if not re.search(r"^\.subckt\s+comtap_amp\s", text, re.M | re.I):
+        raise PostError("cells.spice holds no extracted comtap_amp")
+    coupling = 0.0
+    for line in subcircuit(text, "comtap_amp"):
+        if line[0].upper().startswith("C") and {line[1], line[2]} == {"inn", "out"}:
+            coupling += float(line[3])
+    if coupling == 0.0:
+        raise PostError("no capacitance between inn and out in the extracted core")
+    print(f"out_inn_ff = {coupling * 1e15:.3f}")
+    print(f"out_inn_extra_ff = {coupling * 1e15 - UNIT_PLATE_FF:.3f}")
+
+
+POSTS = {"offset": post_offset, "core": post_core, "gain": post_gain, "function": post_function,
          "thd": post_thd, "noise": post_noise, "headroom": post_headroom}
 
 

@@ -20,6 +20,12 @@ veln  eln_src ecm -150m
 
 .control
 save v(out) v(xdut.vmid)
+* A 1e30 H anchor gives an ill-conditioned branch equation once the
+* transient starts, so the anchors drop to 1e12 H, still open on this run's
+* time scale.
+foreach anchor lanchor_pa lanchor_pm lanchor_pb lanchor_na lanchor_nm lanchor_nb lanchor_p lanchor_n
+  alter @$anchor[inductance] = 1e12
+end
 tran 1u 1.3m
 
 * last time out lies outside vmid +- 0.15 V

@@ -18,6 +18,12 @@ veln  eln_src ecm sin(0 -1.25m 100)
 
 .control
 save v(out) v(xdut.vmid)
+* A 1e30 H anchor gives an ill-conditioned branch equation once the
+* transient starts, so the anchors drop to 1e12 H, still open on this run's
+* time scale.
+foreach anchor lanchor_pa lanchor_pm lanchor_pb lanchor_na lanchor_nm lanchor_nb lanchor_p lanchor_n
+  alter @$anchor[inductance] = 1e12
+end
 tran 10u 22.5m 0 10u
 let deviation = v(out) - v(xdut.vmid)
 let magnitude = abs(deviation)

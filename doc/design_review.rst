@@ -58,7 +58,7 @@ ss_cold and ff_hot.
      - ngspice's default gmin of 1e-12 S sets the pseudo-resistor.
      - stretch row, honesty
      - gmin = 1e-18 S and abstol = 1e-16 A in ``[spice] options``.
-     - Recorded gmin run of the ac bench, section 3.
+     - Recorded gmin run of the ac bench, section 4.
    * - R6
      - Junction leakage at 70 C and the low MIM corner raise fL above 1 Hz.
      - stretch row
@@ -128,7 +128,7 @@ below with what was done.
        held.
      - Each well carries the kit's n-well diode with its estimated area.
      - ``pseudores`` and ``ac`` at 70 C include it. The shot-noise estimate
-       at 70 C is in section 4.
+       at 70 C is in section 5.
    * - 4
      - No minimum rst_n low time, so the part could leave restore unbiased.
      - The minimum low time is 200 us, counted from a valid supply and for
@@ -140,7 +140,69 @@ below with what was done.
      - Rows ``reference_filter`` (every corner) and
        ``reference_filter_mismatch`` (30 samples).
 
-3. Recorded gmin run
+3. Findings of the review of the first landed circuit
+-----------------------------------------------------
+
+The landed circuit was reviewed once more, with the plan's changes that
+followed it. The table below gives each finding, its fix and the test or run
+that covers it. E3 and E4 concern the soft release, which is later work and
+not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - E1
+     - Restore stores the input present when rst_n rises; released at the
+       +2.5 mV peak of 5 mVpp, out settles 242 mV below vmid.
+     - operation, project row
+     - S5 and S6 take their NMOS and PMOS gates as separate ports of
+       ``comtap_amp``, driven by an inverter outside the drawn core, so the
+       soft release can be added without redrawing. The release itself is
+       later work.
+     - ``restore_peak`` at every corner: 469 mV of swing at tt on the
+       extracted core. Row ``restore_signal_peak`` is missed and listed in
+       ``signoff/pending``. ``restore``, ``powerup``, ``offset`` and
+       ``gain_bench`` stay met with the split gates.
+   * - E2
+     - MIM bottom plates on inp and inn put 0.5 pF of substrate capacitance
+       on the summing nodes.
+     - binding rows
+     - Every unit's top plate (capm) is on inp or inn and its metal3 bottom
+       plate on ptp, ptn, vmid or out (``spice/gen_caparray.py`` and the
+       drawn array).
+     - ``ac``, ``noise`` and ``psrr`` at tt on the schematic moved from
+       39.90 dB, 12.57 kHz, 1.66 uVrms and 79.3 dB to 39.92 dB, 12.70 kHz,
+       1.66 uVrms and 79.3 dB (with the core's wire-load estimates removed
+       at the same time). On the extracted core they are judged at every
+       corner by ``signoff run signoff/comtap.toml``.
+   * - E3
+     - A soft release through the NMOS halves alone rectifies the output
+       swing.
+     - operation
+     - Both halves released together about vmid (comtap architecture, section 3).
+     - Not built: belongs to the soft release.
+   * - E4
+     - A slow release crosses a band of 24 to 45 degrees of phase margin.
+     - operation, test
+     - Gates jump to replica levels first, then ramp (comtap architecture, section 3).
+     - Not built: belongs to the soft release.
+   * - E5
+     - The decoder is drawn by hand while its SystemVerilog is to be
+       written too, so the two could disagree.
+     - logic has two sources
+     - The flow's netlist of sky130_fd_sc_hd cells replaces the hand-drawn
+       decoder in every analog bench.
+     - Not built yet: the RTL, its flow and the netlist swap are listed in
+       ``signoff/pending`` (``rtl``, ``flow`` and the logic rows). The
+       ``tgate`` bench still checks the hand-drawn decoder.
+
+4. Recorded gmin run
 --------------------
 
 The ac bench was rerun on the decks that ``signoff sim`` wrote at ff_hot and
@@ -178,7 +240,7 @@ less than 0.01 % from the chosen 1e-18 S to 1e-19 S, and the default
 That scatter is numerical, and no row reads the corner at 0 C.
 
 
-4. Pseudo-resistor noise at 70 C
+5. Pseudo-resistor noise at 70 C
 --------------------------------
 
 ngspice's BSIM4 gives the drain junctions of the pseudo-resistors no noise,

@@ -158,3 +158,110 @@ of minutes when cold.
 
 **Fix.** None yet. The row ``restore_signal_peak`` is missed and stands in
 ``signoff/pending``.
+
+12. Coupling from out to inn in the first drawn core
+----------------------------------------------------
+
+**Failure.** The first assembly of the drawn core passed DRC and LVS, but its
+extraction put 10.89 fF between out and inn. Of that, 9.49 fF is the plate
+capacitance that Magic extracts inside every MIM unit's outline
+(``make unit-plate``), so 1.40 fF lay beyond the feedback unit against the
+1 fF that the plan allows.
+
+**Cause.** Magic extractions of the core with single parts removed split the
+excess. S6 gave 0.68 fF, most of it between the full-length drain and source
+strips of its 4 um PMOS, across the gate. The out lead to the OTA crossed
+under the metal3 inn trunk and gave 0.43 fF. The array itself gave 0.29 fF.
+
+**Fix.** The pass gate's PMOS carries no source or drain metal and short
+contacts only near its lower end, and its two diffusion paths are spread
+apart between the devices. inn hops onto a 0.6 um metal4 strap where out
+passes under it on a thin metal2 line. The core bench now prints the excess
+as ``out_inn_extra_ff`` (0.784 fF at tt), and the row ``out_inn_coupling``
+of the core's configuration holds it below 1 fF.
+
+13. Probes of the core's inner nets after extraction
+----------------------------------------------------
+
+**Failure.** With the core extracted, every bench of the whole front end
+read nonsense at tt: the ac bench gave -35 dB of gain after gmin stepping
+and source stepping had failed.
+
+**Cause.** signoff renames a probe of a drawn cell's inner net only one level
+below the deck's own instance (``xdut.xr.middle`` becomes ``xdut.xr_middle``).
+The front end's DC anchors and well diodes named nets two levels down, inside
+``xdut.xamp``. They landed on new, unconnected nodes, so the
+pseudo-resistor wells were left to float at gmin 1e-18 S.
+
+**Fix.** The pseudo-resistor's wells and middle node are ports of
+``comtap_pseudores``, so they are nets of ``comtap_amp`` with one name on
+the schematic and on the extracted core (``xdut.xamp.prp_well_a``).
+
+14. Replica ratio of the sink resistors
+---------------------------------------
+
+**Failure.** The stack margin of the top sink device read 102 mV at tt on
+the extracted core against 111.6 mV on the schematic.
+
+**Cause.** The OTA layout drew the sink resistors as one 40 um piece and
+their replica as 22 pieces of 20 um. The kit's model adds a head resistance
+and 0.247 um of body to every piece, so the replica read about 2 % high, vbn
+rose by 6 mV and the sinks ran 3 % above eleven times the replica current.
+
+**Fix.** Each sink resistor is two 20 um pieces, the replica's unit, so the
+ratio holds with the heads. The margin rose by only 2.3 mV, and the rest of
+the loss was met by the fix of failure 15.
+
+15. Stack margin at the crossings
+---------------------------------
+
+**Failure.** The crossings (Corner crossings, section 4) put the top sink
+devices at 93.5 mV above saturation at ff, 1.62 V and 70 C, and at 79.2 mV
+with high resistors at ff, 1.98 V and 70 C, against the project's 100 mV.
+On the extracted core the PMOS cascode xcpp then fell to 98 mV at ff_hot.
+
+**Cause.** The folding nodes follow the NMOS cascode bias, the drop of four
+diode-connected 10 um pieces, which falls with the fast NMOS threshold at
+70 C and with a lower bias current when the resistors are high. The
+self-bias resistor between the mirror and cascode gates carries more
+current on the extracted core, which takes headroom from xcpp.
+
+**Fix.** A fifth 10 um piece lifts the folding nodes by about 50 mV, and the
+self-bias resistor was cut from 255 kOhm to 222 kOhm. The least margin is now
+113.0 mV at tt, 110.5 mV at ff_hot and 113.5 mV at ss_cold, and 102.3 to
+118.1 mV at the four crossings. The row ``headroom_hot_low_supply`` holds the
+margin at 1.62 V and 70 C on every process corner in CI.
+
+16. Offset bench at one mismatch sample
+---------------------------------------
+
+**Failure.** After the changes of failure 15, the open-loop operating point
+of the offset bench failed for one of the 30 samples at tt. ngspice stepped
+gmin and the sources in vain, and the transient operating point stopped with
+a time step too small.
+
+**Cause.** The bench stepped from mode 10 straight into mode 11 with the
+bench wires closed around the OTA, a large jump for Newton.
+
+**Fix.** The bench takes an operating point in mode 11 before it closes the
+wires. The failing sample then converged.
+
+17. Common-mode rejection of the extracted core
+-----------------------------------------------
+
+**Failure.** None against a limit, but the whole circuit's rejection of
+100 mVpp of mains fell from 94.6 dB on the schematic to 75.7 dB on the
+extracted core at tt (row ``mains_rejection``, at least 60 dB), and the
+cmrr bench read 74.4 to 77.5 dB over its 30 samples when it ran on the
+extracted core.
+
+**Cause.** The array's buses are not mirror images. The ptp bus runs farther
+from the core than the ptn bus, and the inn bus nearer than the inp bus, so
+inn couples 2.7 fF more than inp to the two outer plates. Against the
+209 fF of Cf that converts common mode to about -78 dB of differential
+signal.
+
+**Fix.** None needed for the rows. The specification judges CMRR on the
+schematic, so the cmrr bench wires the core from its schematic cells
+(90.3 dB at tt, worst sample). A trim of the bus coupling is left for a
+later revision of the array.

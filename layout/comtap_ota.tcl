@@ -320,20 +320,15 @@ proc ota::draw {} {
     ota::ring_bar xb1 bot
     ota::ring_bar xb2 bot
     ota::hwire metal1 [ota::strip_x xb1 1] [ota::strip_x xb2 0] [ota::ring_y xb1 bot] 0.23
-    foreach x [list -$x_vdd $x_vdd] {
+    foreach {x lower upper} [list -$x_vdd xtail_l xtail_u $x_vdd xtail_l xtail_u \
+                                 $x_vdd_bias xb1 xref] {
         ota::vwire metal3 $x $y_vdd [expr {$y_tail_upper - 2}] 1.0
-        ota::stack $x [ota::ring_y xtail_l bot]
-        ota::stack $x [ota::ring_y xtail_u bot]
+        ota::stack $x [ota::ring_y $lower bot]
+        ota::stack $x [ota::ring_y $upper bot]
         ota::via2 $x [expr {$y_tail_lower - 2}]
         ota::via2 $x [expr {$y_tail_upper - 2}]
         ota::via2 $x $y_vdd
     }
-    ota::vwire metal3 $x_vdd_bias $y_vdd [expr {$y_tail_upper - 2}] 1.0
-    ota::stack $x_vdd_bias [ota::ring_y xb1 bot]
-    ota::stack $x_vdd_bias [ota::ring_y xref bot]
-    ota::via2 $x_vdd_bias [expr {$y_tail_lower - 2}]
-    ota::via2 $x_vdd_bias [expr {$y_tail_upper - 2}]
-    ota::via2 $x_vdd_bias $y_vdd
 
     # cs to the tail drains and the pair's sources and well
     foreach x {-28 -12 12 28} {

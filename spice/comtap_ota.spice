@@ -17,7 +17,9 @@ xinn   fn     inn    cs     cs     sky130_fd_pr__pfet_01v8_lvt w=700  l=1.4 nf=2
 * folding sinks
 * nfet_01v8 flicker noise falls with L^2 and does not depend on W, so each
 * sink is three 20 um devices in series on 40 kOhm of res_high_po. W only
-* sets the headroom, and the top device keeps 110 mV above saturation.
+* sets the headroom, and the top device keeps 110 mV above saturation. The
+* sink resistors and their replica are drawn from one 20 um unit, two and 22
+* pieces, so the ratio of 11 holds with each piece's head resistance.
 xskp1  fp     vbn    skp1   vss    sky130_fd_pr__nfet_01v8     w=44   l=20  ad=12.76  as=12.76  pd=88.58  ps=88.58   $ 2.75 uA, 11 x replica
 xskp2  skp1   vbn    skp2   vss    sky130_fd_pr__nfet_01v8     w=44   l=20  ad=12.76  as=12.76  pd=88.58  ps=88.58
 xskp3  skp2   vbn    skp3   vss    sky130_fd_pr__nfet_01v8     w=44   l=20  ad=12.76  as=12.76  pd=88.58  ps=88.58

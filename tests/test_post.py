@@ -145,3 +145,124 @@ def test_offset_without_open_loop_figure_fails(tmp_path):
 
 def test_unknown_kind_fails(tmp_path):
     assert run_post("nokind", tmp_path).returncode == 2
+
+
+# ============================================================================
+# Stack margins of the extracted core
+# ============================================================================
+
+def extracted_core(stacks):
+    """A comtap_amp netlist in which every core stack is two extracted fingers,
+    the second with drain and source exchanged, as extraction may write them."""
+    ota = post.subcircuit((ROOT / "spice" / "comtap_ota.spice").read_text(), "comtap_ota")
+    schematic = {line[0].lower(): line[1:6] for line in ota}
+    ports = {"vdd": "vdd", "vss": "vss", "inp": "inp", "inn": "inn", "out": "out", "ib": "ib"}
+    lines = [".subckt comtap_amp vdd vss ptp ptn vmid out s56n s56p ib"]
+    instances = {}
+    for index, name in enumerate(stacks):
+        drain, gate, source, bulk, model = schematic[name]
+        nets = [ports.get(net, f"xota_{net}") for net in (drain, gate, source, bulk)]
+        first, second = f"X{2 * index}", f"X{2 * index + 1}"
+        lines.append(f"{first} {nets[0]} {nets[1]} {nets[2]} {nets[3]} {model} w=1 l=1")
+        lines.append(f"{second} {nets[2]} {nets[1]} {nets[0]} {nets[3]} {model} w=1 l=1")
+        instances[name] = [f"xdut.xamp.{first.lower()}", f"xdut.xamp.{second.lower()}"]
+    lines.append("Cw0 inp inn 1e-15")
+    lines.append(".ends comtap_amp")
+    return "\n".join(lines) + "\n", instances
+
+
+def device_rows(state, margins_mv):
+    """One state of the device table, every device 0.1 V into saturation but
+    those given, with the columns split as ngspice splits them."""
+    rows = [f"headroom state {state}"]
+    names = list(margins_mv)
+    for start in range(0, len(names), 3):
+        block = names[start:start + 3]
+        rows.append("     device " + " ".join(f"m.{name}.msky130_fd_" for name in block))
+        rows.append("      model " + " ".join(f"{name}:nshort_model." for name in block))
+        rows.append("        vds " + " ".join(f"{-(0.1 + margins_mv[name] / 1e3):.6f}" for name in block))
+        rows.append("      vdsat " + " ".join("0.100000" for _ in block))
+    return rows
+
+
+def headroom_run(tmp_path, worst_at):
+    netlist, instances = extracted_core(post.CORE_STACKS)
+    (tmp_path / "cells.spice").write_text(netlist)
+    margins = {instance: 300.0 for group in instances.values() for instance in group}
+    rest, peak = dict(margins), dict(margins)
+    (rest if worst_at == "rest" else peak)[instances["xcpp"][1]] = 87.5
+    (peak if worst_at == "rest" else rest)[instances["xskp1"][0]] = 95.0
+    log = ["buffer_margin_mv = 400", *device_rows("rest", rest),
+           "buffer_margin_mv = 410", *device_rows("peak", peak)]
+    (tmp_path / "run.log").write_text("\n".join(log) + "\n")
+    return run_post("headroom", tmp_path)
+
+
+@pytest.mark.parametrize("worst_at", ["rest", "peak"])
+def test_headroom_finds_worst_finger_in_either_state(tmp_path, worst_at):
+    completed = headroom_run(tmp_path, worst_at)
+    assert completed.returncode == 0, completed.stderr
+    assert "margin_mv = 87.50" in completed.stdout
+    assert f"stack xcpp at {worst_at}: 87.5 mV over 2 devices" in completed.stdout
+
+
+def test_headroom_buffer_can_be_worst(tmp_path):
+    headroom_run(tmp_path, "rest")
+    log = (tmp_path / "run.log").read_text().replace("buffer_margin_mv = 410", "buffer_margin_mv = 42")
+    (tmp_path / "run.log").write_text(log)
+    completed = run_post("headroom", tmp_path)
+    assert completed.returncode == 0, completed.stderr
+    assert "margin_mv = 42.00" in completed.stdout
+
+
+def test_headroom_without_device_table_fails(tmp_path):
+    headroom_run(tmp_path, "rest")
+    log = (tmp_path / "run.log").read_text().replace("headroom state", "state")
+    (tmp_path / "run.log").write_text(log)
+    assert run_post("headroom", tmp_path).returncode == 1
+
+
+def test_headroom_garbled_table_row_fails(tmp_path):
+    headroom_run(tmp_path, "rest")
+    log = (tmp_path / "run.log").read_text().replace("vdsat 0.100000", "vdsat", 1)
+    (tmp_path / "run.log").write_text(log)
+    completed = run_post("headroom", tmp_path)
+    assert completed.returncode == 1
+    assert "does not fit" in completed.stderr
+
+
+def test_headroom_missing_extracted_stack_fails(tmp_path):
+    headroom_run(tmp_path, "rest")
+    lines = (tmp_path / "cells.spice").read_text().splitlines()
+    lines = [line.replace(" ib ", " ib_other ") if line.split()[0] in ("X0", "X1") else line
+             for line in lines]
+    (tmp_path / "cells.spice").write_text("\n".join(lines) + "\n")
+    completed = run_post("headroom", tmp_path)
+    assert completed.returncode == 1
+    assert "no extracted device matches xtail" in completed.stderr
+
+
+# ============================================================================
+# Coupling from out to inn
+# ============================================================================
+
+@pytest.mark.parametrize("pair", ["inn out", "out inn"])
+def test_core_coupling_beyond_unit(tmp_path, pair):
+    (tmp_path / "cells.spice").write_text("\n".join([
+        ".subckt comtap_amp vdd vss ptp ptn vmid out s56n s56p ib",
+        "X0 inn out sky130_fd_pr__cap_mim_m3_1 l=10 w=10",
+        f"Cw0 {pair} 9.987e-15",
+        f"Cw1 {pair} 0.3e-15",
+        "Cw2 inp out 5e-15",
+        ".ends comtap_amp"]) + "\n")
+    completed = run_post("core", tmp_path)
+    assert completed.returncode == 0, completed.stderr
+    assert "out_inn_ff = 10.287" in completed.stdout
+    assert "out_inn_extra_ff = 0.800" in completed.stdout
+
+
+def test_core_coupling_without_extracted_core_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt comtap_ota vdd vss inp inn out ib\n.ends\n")
+    completed = run_post("core", tmp_path)
+    assert completed.returncode == 1
+    assert "no extracted comtap_amp" in completed.stderr
