@@ -10,9 +10,10 @@ Design review
 
 The plan was reviewed before design work began. The table below lists each
 finding with its failing case, its severity, the fix and the test or run that
-covers it. Runs are ``signoff sim signoff/comtap.toml BENCH --corner C`` on
-the schematic, or the whole ``signoff run signoff/comtap.toml`` at tt,
-ss_cold and ff_hot.
+covers it. Runs are ``signoff sim signoff/comtap.toml BENCH --corner C``,
+or the whole ``signoff run signoff/comtap.toml`` at tt, ss_cold and ff_hot.
+Since the core was drawn, every bench that holds it simulates its extracted
+netlist.
 
 .. list-table::
    :header-rows: 1
@@ -29,16 +30,18 @@ ss_cold and ff_hot.
      - binding rows
      - Pair, tail, buffers, bias mirror and switches are pfet_01v8_lvt.
      - ``headroom`` prints each stack's margin, inputs at rest and at the
-       mains peak; least 111.6 mV at tt. ``ac``, ``cmrr`` and ``psrr`` at
-       ss_cold. Both run in ``signoff run``.
+       mains peak; least 113.0 mV at tt on the extracted core, and row
+       ``headroom_hot_low_supply`` repeats it at 1.62 V and 70 C. ``ac``,
+       ``cmrr`` and ``psrr`` at ss_cold. All run in ``signoff run``.
    * - R2
      - NMOS folding sinks of L = 10 um give about 9 uVrms at the electrodes.
      - binding row
      - Sinks of three 20 um devices in series on 40 kOhm of res_high_po;
        output mirror degenerated; refbuf mirror 10 um long.
      - ``noise`` at tt and ss_cold, with each device's integrated share in
-       its post log. At tt the sinks give 0.29 uVrms each and the input pair
-       0.97 uVrms each, of 1.66 uVrms in all.
+       its post log. At tt on the schematic, before the core was drawn, the
+       sinks gave 0.29 uVrms each and the input pair 0.97 uVrms each, of
+       1.66 uVrms in all. The extracted core reads 1.68 uVrms.
    * - R3
      - The bus-buffer offset, multiplied by 100 in mode 11, rails the output.
      - test

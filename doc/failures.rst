@@ -230,7 +230,10 @@ current on the extracted core, which takes headroom from xcpp.
 self-bias resistor was cut from 255 kOhm to 222 kOhm. The least margin is now
 113.0 mV at tt, 110.5 mV at ff_hot and 113.5 mV at ss_cold, and 102.3 to
 118.1 mV at the four crossings. The row ``headroom_hot_low_supply`` holds the
-margin at 1.62 V and 70 C on every process corner in CI.
+margin at 1.62 V and 70 C on every process corner in CI. The fifth piece
+costs some output swing on the NMOS cascodes: THD at tt on the schematic
+went from -71.2 dB without it to -67.3 dB with it, inside the stretch row's
+-60 dB.
 
 16. Offset bench at one mismatch sample
 ---------------------------------------
@@ -265,3 +268,32 @@ signal.
 schematic, so the cmrr bench wires the core from its schematic cells
 (90.3 dB at tt, worst sample). A trim of the bus coupling is left for a
 later revision of the array.
+
+18. NMOS cascode margin with low resistors at 70 C
+-------------------------------------------------
+
+**Failure.** Read at ss transistors with low resistors and capacitors,
+1.62 V and 70 C, a point that joins a listed crossing with the row's own
+temperature and supply, the p-side NMOS cascode xcnp keeps 75.3 mV above
+saturation against the project's 100 mV (Corner crossings, section 5).
+
+**Cause.** The NMOS cascode bias is the drop of a diode-connected stack, so
+it follows the NMOS threshold rather than the sinks' saturation voltage.
+Lowering it would take the margin from the top sink devices, which keep
+126 mV at ff with high resistors.
+
+**Fix.** None yet. The case stands in ``signoff/pending`` as
+``crossing_cascode_margin``.
+
+19. Distortion at ff_hot
+------------------------
+
+**Failure.** None against a row, because THD is specified at tt only, but
+``thd`` read at ff_hot gives -51.8 dB on the extracted core and -52.7 dB on
+the schematic, against -66.4 dB at tt and -63.4 dB at ss_cold. Without the
+fifth cascode-bias piece the schematic reads -53.2 dB there, so that change
+is not its cause.
+
+**Cause.** Not traced. The datasheet will state the figure beside the row.
+
+**Fix.** None.
