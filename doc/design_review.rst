@@ -90,10 +90,11 @@ netlist.
      - Whole-circuit transients from a bare supply ramp take hours.
      - CI time
      - Transients start from an operating point or from restore.
-     - The CI log records the time of the whole ``signoff run``, about
-       4 minutes on 8 cores, of which the spec check took 244 s. It does not
-       print each bench's time. The one transient from a ramp, ``powerup``,
-       holds the amplifier in restore throughout.
+     - The CI log records the time of each configuration's ``signoff run``:
+       920 s for ``signoff/comtap.toml`` and 39 s for
+       ``signoff/comtap_core.toml``, 974 s for build, tests and sign-off on
+       8 cores. It does not print each bench's time. The one transient from
+       a ramp, ``powerup``, holds the amplifier in restore throughout.
 
 2. Findings of the second review
 --------------------------------

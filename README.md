@@ -100,6 +100,7 @@ soft release that removes it is later work. The row stands in
 
 The binding rows on the extracted core over the three sign-off corners are
 given below, each from `signoff sim signoff/comtap.toml BENCH --corner C`.
+The CI run of `signoff run signoff/comtap.toml` gave the same worst figures.
 
 | Row            | tt          | ss_cold     | ff_hot      | Worst       | Specification   |
 |----------------|-------------|-------------|-------------|-------------|-----------------|
