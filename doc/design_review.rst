@@ -130,7 +130,9 @@ below with what was done.
    * - 3
      - The pseudo-resistor wells leak to the substrate, which no simulation
        held.
-     - Each well carries the kit's n-well diode with its estimated area.
+     - Each well carries the kit's n-well diode. Magic extracts the well's
+       capacitance but no junction, so the benches add the diode with the
+       drawn well's area (7.35 um2) on the extracted core.
      - ``pseudores`` and ``ac`` at 70 C include it. The shot-noise estimate
        at 70 C is in section 5.
    * - 4

@@ -241,13 +241,18 @@ went from -71.2 dB without it to -67.3 dB with it, inside the stretch row's
 **Failure.** After the changes of failure 15, the open-loop operating point
 of the offset bench failed for one of the 30 samples at tt. ngspice stepped
 gmin and the sources in vain, and the transient operating point stopped with
-a time step too small.
+a time step too small. At ss_cold two samples fell into a false state whose
+readings differ by 320 mV, which the tester procedure rightly rejects.
 
-**Cause.** The bench stepped from mode 10 straight into mode 11 with the
-bench wires closed around the OTA, a large jump for Newton.
+**Cause.** Newton needs more than its default 100 iterations for some
+samples in mode 11, under the start-up file that signoff gives ngspice
+(ngbehavior hsa). The bench also stepped from mode 10 straight into mode 11
+with the bench wires closed around the OTA.
 
-**Fix.** The bench takes an operating point in mode 11 before it closes the
-wires. The failing sample then converged.
+**Fix.** The bench sets ``itl1`` to 1000 and takes an operating point in
+mode 11 before it closes the wires. The intermediate operating point alone
+did not mend the failing sample under signoff, and the iteration limit did.
+Every sample then converged at tt, ss_cold and ff_hot.
 
 17. Common-mode rejection of the extracted core
 -----------------------------------------------
@@ -297,3 +302,20 @@ is not its cause.
 **Cause.** Not traced. The datasheet will state the figure beside the row.
 
 **Fix.** None.
+
+20. Transients that stopped at their first time point
+-----------------------------------------------------
+
+**Failure.** After the pseudo-resistor nodes became ports, ``restore`` at tt
+stopped at its initial time point ("timestep too small"), naming one of the
+well diodes. Dropping that diode, or adding the pair's well diode, let it
+run, so the failure moved with small changes of the netlist.
+
+**Cause.** The DC anchors are 1e30 H inductors. Once the transient starts,
+their branch equations carry terms near 1e36, which swamp the femtoampere
+currents of the wells in double precision.
+
+**Fix.** Every transient bench that uses the anchors lowers them to 1e12 H
+before ``tran``. That is still open on the time scale of each run (1.6e-15 S
+at 100 Hz, against 1.3e-10 S for Cf), and the DC operating point, where the
+inductors are shorts, is unchanged. ``restore`` then runs at every corner.
