@@ -10,9 +10,9 @@ CONFIG   := signoff/comtap.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := $(shell awk '/^\[\[bench\]\]/ {b = 1; next} b && /^name/ {gsub(/"/, "", $$3); print $$3; b = 0}' $(CONFIG))
 
-.PHONY: all setup netlists layout plots unit-plate test characterise crossings signoff clean
+.PHONY: all setup netlists logic layout model model-record plots unit-plate test characterise crossings signoff clean
 
-all: netlists layout
+all: netlists logic layout model
 
 # ============================================================================
 # Set-up
@@ -29,11 +29,39 @@ build/.setup: requirements.txt
 # Generated netlists
 # ============================================================================
 
-# The committed array netlist must equal a fresh one.
+# signoff compares the committed array netlist with this fresh one.
 netlists: setup
 	mkdir -p build/netlists
 	$(PYTHON) spice/gen_caparray.py build/netlists/comtap_caparray.spice
-	cmp build/netlists/comtap_caparray.spice spice/comtap_caparray.spice
+
+# ============================================================================
+# Decoder
+# ============================================================================
+
+# The Icarus bench, the stock OpenROAD flow and the decoder netlist of the
+# flow's cells, which signoff compares with the committed one. The sign-off
+# run repeats the bench and the flow as benches of their own.
+logic: setup
+	bash tb/run_logic.sh
+	bash flow/run_flow.sh
+	$(PYTHON) spice/gen_tmdec.py
+
+# ============================================================================
+# Behavioural model
+# ============================================================================
+
+model: build/model/comtap.osdi
+
+build/model/comtap.osdi: model/comtap.va
+	mkdir -p build/model
+	openvaf -o $@ $<
+
+# A 10 s ECG-like record on the model fitted at tt, too long for the
+# transistors in CI. The fit runs first, because every run of a bench
+# empties its folder.
+model-record: setup
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PYTHON) model/record.py
 
 # ============================================================================
 # Drawn core
@@ -57,8 +85,12 @@ unit-plate:
 # The committed picture of the layout, made by KLayout's own Python
 PYTHON_EXE ?= python3
 
-plots: build/layout/comtap_amp.mag
+# The datasheet's curves come from one run of three benches at the three
+# corners, in a folder of their own.
+plots: setup build/layout/comtap_amp.mag
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/comtap_amp.gds doc/comtap_amp_layout.png
+	$(SIGNOFF) sim $(CONFIG) ac noise output --corner tt,ss_cold,ff_hot -j 1 --out build/signoff/comtap.plots
+	$(PYTHON) doc/plot_datasheet.py build/signoff/comtap.plots/spec
 
 # ============================================================================
 # Tests and runs

@@ -31,6 +31,7 @@ let fl_hz = fl
 echo "gain_db = $&gain_db"
 echo "fh_khz = $&fh_khz"
 echo "fl_hz = $&fl_hz"
+wrdata ac_response.txt hdb 180 / pi * cph(v(out) / (v(elp_src) - v(eln_src)))
 .endc
 
 .end

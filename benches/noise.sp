@@ -25,6 +25,7 @@ setplot noise2
 let vn_uvrms = inoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
 print all > noise_shares.txt
+wrdata noise_density.txt noise1.inoise_spectrum
 .endc
 
 .end

@@ -72,7 +72,10 @@ passives.
 The table below gives the worst value of each row at each crossing. The
 rows of gain, noise, bandwidth, PSRR, high-pass corner, stability and
 start-up time carry the specification's limits, and the others the
-project's.
+project's. These runs simulated the hand-drawn transistor decoder that the
+flow's netlist of standard cells has since replaced. They have not been
+repeated on that netlist, which the ``tgate`` bench checks at the sign-off
+corners only.
 
 ================================  ===========  ============  ==========  ==========  ==============  ===============  ==================
 Row                               Bench        Limit         ss_hot_low  ff_hot_low  ss_passive_low  ff_passive_high  Status
@@ -137,6 +140,22 @@ the top sink devices lose when the cascode bias is lowered, and those keep
 near 100 mV (201 mV to share, if each millivolt moves both alike). The case
 stands in ``signoff/pending`` until the cascode bias tracks the sinks' own
 saturation voltage.
+
+A second look traced the node voltages at that case. On the schematic xcnp
+keeps 101.1 mV, and on the extracted core 75.3 mV. In the extraction the
+mirror gates (x) sit 19 mV lower and the drop across the self-bias resistor
+xrs is 157 mV instead of 138 mV, so vbpc, the drain of xcnp, lies 38 mV
+lower. The drawn resistors are res_high_po_0p35 pieces, which read 4 to 5 %
+above the single schematic devices of the same total length at low and high
+resistor corners, and the folded-branch current is some 8 % higher. A
+smaller xrs cannot mend it alone, because it takes from the mirror device
+xmpp what it gives to xcnp: xmpp keeps 114.0 mV there, so the two share
+191 mV against the 200 mV needed. The top sink devices keep 247 mV at the
+same case, so the cascode bias itself (five 10 um pieces whose overdrive
+rises at the slow corner) is what must change, in the drawn core. The
+commands were
+``signoff sim crossings/comtap_crossings.toml headroom --corner
+ss_passive_low --at temp=70``, with and without ``--schematic``.
 
 6. Not run at the crossings
 ---------------------------

@@ -204,9 +204,13 @@ not built.
      - logic has two sources
      - The flow's netlist of sky130_fd_sc_hd cells replaces the hand-drawn
        decoder in every analog bench.
-     - Not built yet: the RTL, its flow and the netlist swap are listed in
-       ``signoff/pending`` (``rtl``, ``flow`` and the logic rows). The
-       ``tgate`` bench still checks the hand-drawn decoder.
+     - Built. ``rtl/comtap_tmdec.sv`` runs in the Icarus bench ``logic``
+       (every code and every change between codes, and a reset test with
+       tm1 and tm0 at x and z) and through the stock flow in the bench
+       ``flow``. ``spice/gen_tmdec.py`` turns the flow's netlist into
+       ``spice/comtap_tmdec.spice``, which every analog bench reads, and
+       signoff compares it with a fresh one. The ``tgate`` bench's decoder
+       check holds on it at every corner.
 
 4. Recorded gmin run
 --------------------

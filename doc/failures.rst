@@ -285,7 +285,10 @@ saturation against the project's 100 mV (Corner crossings, section 5).
 **Cause.** The NMOS cascode bias is the drop of a diode-connected stack, so
 it follows the NMOS threshold rather than the sinks' saturation voltage.
 Lowering it would take the margin from the top sink devices, which keep
-126 mV at ff with high resistors.
+126 mV at ff with high resistors. The schematic keeps 101.1 mV at the same
+point. The drawn resistor pieces read 4 to 5 % above the schematic devices,
+which lowers the drain of xcnp by 38 mV. A smaller self-bias resistor would
+move that margin to the mirror device xmpp, which keeps 114.0 mV there.
 
 **Fix.** None yet. The case stands in ``signoff/pending`` as
 ``crossing_cascode_margin``.
@@ -319,3 +322,51 @@ currents of the wells in double precision.
 before ``tran``. That is still open on the time scale of each run (1.6e-15 S
 at 100 Hz, against 1.3e-10 S for Cf), and the DC operating point, where the
 inductors are shorts, is unchanged. ``restore`` then runs at every corner.
+
+21. Model fitted at a bias that the front end never has
+--------------------------------------------------------
+
+**Failure.** The first cut of the ``model`` bench biased the extracted core
+from a fixed 0.5 uA sink, as the ``core`` bench does. Its transistor upper
+corner read 13.00 kHz at ss_cold and 11.30 kHz at ff_hot, against 10.62 and
+14.59 kHz in the front end's ``ac`` bench, so the model matched a core that
+the chip does not contain at the two extreme corners.
+
+**Cause.** The beta-multiplier's current is PTAT and follows the resistor
+corner, and the OTA's transconductance follows that current.
+
+**Fix.** The bench lists ``comtap_bias`` beside the core and biases the core
+from it, on a supply of its own so that the core's current is still read
+alone. The core's upper corner then reads 10.74, 12.45 and 14.64 kHz at
+ss_cold, tt and ff_hot.
+
+22. Electrode range short of the upper rail at ff_hot
+-----------------------------------------------------
+
+**Failure.** None against a row. The ``input`` bench finds the electrode DC
+level at which the gain at 10 Hz moves by 0.1 dB. At ff_hot the top of that
+range is 1.83 V, 0.15 V inside the 1.98 V supply, while the pin table of the
+plan allows any level within the supply.
+
+**Cause.** Once ptp passes a rail, the open low-threshold devices of S2 and
+S3 (and S4 on ptn) conduct below threshold, and the electrode's source
+impedance then carries their current. At tt with elp at 1.75 V each leaks
+0.9 nA. Their junctions carry only picoamperes.
+
+**Fix.** None yet. Standard-threshold PMOS halves in S2 to S4, or T-switches
+with their middle node on vmid, would remove it. The datasheet states the
+range as measured.
+
+23. Output offset after an overload at 70 C
+-------------------------------------------
+
+**Failure.** None against a row. In the ``output`` bench at ff_hot, out held
+near the upper rail for about 0.5 ms comes back about 0.45 V low (about
+60 mV at tt, none at 0 C), and then recovers only through the
+pseudo-resistors.
+
+**Cause.** The open S6 leaks into inn while out sits near vdd, 0.22 nA with
+out at 1.70 V at ff_hot, and the charge collects on Cf.
+
+**Fix.** None yet. A restore pulse (rst_n low) clears it, as after any
+overload. The soft release, which is later work, must take it into account.

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+# ============================================================================
+# make_tables.py    datasheet tables from a sign-off run
+# ============================================================================
+"""Usage: make_tables.py CONFIG RUN_FOLDER RUN_NAME OUTPUT.rst
+
+CONFIG is the sign-off configuration (signoff/comtap.toml), RUN_FOLDER the
+folder that `signoff run` left (build/signoff/comtap), and RUN_NAME the words
+that name the run in the output's first lines."""
+
+import csv
+import math
+import pathlib
+import re
+import statistics
+import sys
+import tomllib
+
+# ============================================================================
+# Where each bench's figures come from
+# ============================================================================
+
+EXTRACTED = "extracted"
+SCHEMATIC = "schematic"
+
+SOURCES = {
+    "ac": EXTRACTED, "noise": EXTRACTED, "psrr": EXTRACTED, "offset": EXTRACTED,
+    "power": EXTRACTED, "thd": EXTRACTED, "function": EXTRACTED,
+    "gain_bench": EXTRACTED, "restore": EXTRACTED, "restore_peak": EXTRACTED,
+    "powerup": EXTRACTED, "headroom": EXTRACTED, "output": EXTRACTED,
+    "input": EXTRACTED, "core": EXTRACTED,
+    "cmrr": SCHEMATIC, "stab_amp": SCHEMATIC, "stab_offset": SCHEMATIC,
+    "stab_ref": SCHEMATIC, "stab_bus": SCHEMATIC, "startup": SCHEMATIC,
+    "pseudores": SCHEMATIC, "midref": SCHEMATIC, "tgate": SCHEMATIC,
+    "model": "model", "logic": "RTL", "flow": "routed logic",
+}
+
+# Figures with no row, printed by their benches at every corner
+EXTRA_FIGURES = [
+    ("output", "swing_pos_v",        "Output swing above vmid",              "V"),
+    ("output", "swing_neg_v",        "Output swing below vmid",              "V"),
+    ("output", "slew_rise_v_per_us", "Slew rate into 5 pF, rising",          "V/us"),
+    ("output", "slew_fall_v_per_us", "Slew rate into 5 pF, falling",         "V/us"),
+    ("input",  "zin_diff_mohm_50hz", "Differential input impedance, 50 Hz",  "MOhm"),
+    ("input",  "zin_cm_mohm_50hz",   "Common-mode input impedance, 50 Hz",   "MOhm"),
+    ("input",  "cm_low_v",           "Input common-mode range, lower end",   "V"),
+    ("input",  "cm_high_v",          "Input common-mode range, upper end",   "V"),
+    ("model",  "model_gain_db",      "Model midband gain",                   "dB"),
+    ("model",  "model_fh_khz",       "Model upper corner",                   "kHz"),
+    ("model",  "model_fl_hz",        "Model high-pass corner",               "Hz"),
+    ("model",  "gain_error_db",      "Model gain against transistors",       "dB"),
+    ("model",  "fl_error_pct",       "Model high-pass corner error",         "%"),
+    ("model",  "noise_error_pct",    "Model noise error",                    "%"),
+]
+
+LOGS = ("run.log", "post.log", "command.log")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class TableError(Exception):
+    pass
+
+
+# ============================================================================
+# Reading
+# ============================================================================
+
+def load_config(path):
+    """Rows of a configuration and of every file that it includes."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"no configuration {path}")
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    rows = []
+    included = config.get("include")
+    for name in ([included] if isinstance(included, str) else included or []):
+        rows += load_config(name)[0]
+    rows += config.get("spec", [])
+    return rows, [corner["name"] for corner in config.get("corner", [])]
+
+
+def load_values(path):
+    """Values of each row, keyed by where they were taken."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"no values {path}")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: not a table of row values")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}: row {line['row']} has no number at {line['where']}")
+            if not math.isfinite(value):
+                raise TableError(f"{path}: row {line['row']} is not finite at {line['where']}")
+            values.setdefault(line["row"], {})[line["where"]] = value
+    if not values:
+        raise TableError(f"{path}: no rows")
+    return values
+
+
+def read_figures(folder):
+    """Every 'name = number' line in the logs of one run folder."""
+    figures = {}
+    for name in LOGS:
+        log = folder / name
+        if log.is_file():
+            for line in log.read_text(errors="replace").splitlines():
+                match = FIGURE_LINE.match(line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+# ============================================================================
+# Summary of one figure
+# ============================================================================
+
+def summary(by_where):
+    """Least, typical and greatest of a figure over corners and samples.
+
+    The typical value is the one at tt, or the mean of the tt samples where
+    the row has only samples."""
+    if not by_where:
+        raise TableError("no values")
+    values = list(by_where.values())
+    nominal = [v for where, v in by_where.items() if where.split()[0] == "tt" and "sample" not in where]
+    samples = [v for where, v in by_where.items() if where.split()[0] == "tt" and "sample" in where]
+    if nominal:
+        typical = nominal[0]
+    elif samples:
+        typical = statistics.fmean(samples)
+    else:
+        typical = None
+    return min(values), typical, max(values)
+
+
+def number(value):
+    if value is None:
+        return "--"
+    if value == 0:
+        return "0"
+    digits = 4 - int(math.floor(math.log10(abs(value)))) - 1
+    return f"{round(value, max(digits, 0)):.{max(digits, 0)}f}"
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    return "--"
+
+
+# ============================================================================
+# Tables
+# ============================================================================
+
+def simple_table(header, lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    for line in lines:
+        out.append("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip())
+    out.append(rule)
+    return out
+
+
+def row_table(rows, values):
+    lines = []
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        if row["name"] not in values:
+            raise TableError(f"row {row['name']} has no value in the run")
+        least, typical, greatest = summary(values[row["name"]])
+        about = row.get("about", row["name"]).split(",")[0]
+        if row.get("stretch"):
+            about += " (stretch)"
+        lines.append([row["name"], about, number(least), number(typical), number(greatest),
+                      row.get("unit", ""), limit_text(row), SOURCES.get(bench, "?"), bench])
+    return simple_table(["Row", "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Bench"], lines)
+
+
+def extra_table(folder, corners):
+    lines = []
+    for bench, figure, about, unit in EXTRA_FIGURES:
+        by_corner = {}
+        for corner in corners:
+            run = folder / "spec" / bench / corner
+            figures = read_figures(run)
+            if figure not in figures:
+                raise TableError(f"{bench} printed no {figure} at {corner} ({run})")
+            by_corner[corner] = figures[figure]
+        least, typical, greatest = summary(by_corner)
+        lines.append([about, number(least), number(typical), number(greatest), unit,
+                      SOURCES.get(bench, "?"), bench])
+    return simple_table(["Parameter", "Min", "Typ", "Max", "Unit", "Source", "Bench"], lines)
+
+
+def main(argv):
+    if len(argv) != 5:
+        print(__doc__, file=sys.stderr)
+        return 2
+    config, folder, run_name, output = argv[1], pathlib.Path(argv[2]), argv[3], pathlib.Path(argv[4])
+    try:
+        rows, corners = load_config(config)
+        values = load_values(folder / "spec" / "values.csv")
+        text = [
+            ".. Generated by doc/make_tables.py from the values and logs of",
+            f".. {run_name}. Do not edit by hand.",
+            "",
+            "The rows of the specification and of the project are listed below.",
+            "",
+            *row_table(rows, values),
+            "",
+            "The figures below have no limit and are given for the user.",
+            "",
+            *extra_table(folder, corners),
+            "",
+        ]
+    except TableError as error:
+        print(f"make_tables: {error}", file=sys.stderr)
+        return 1
+    output.write_text("\n".join(text))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

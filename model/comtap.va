@@ -1,0 +1,63 @@
+// ============================================================================
+// comtap.va    behavioural model of the comtap amplifier
+// ============================================================================
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module comtap(elp, eln, vmid, out);
+
+    // electrodes past S1, mid-supply reference, output to the ADC
+    inout elp, eln, vmid, out;
+    electrical elp, eln, vmid, out;
+    electrical noisy, baseline, drive;
+
+    // ========================================================================
+    // Parameters, fitted at tt
+    // ========================================================================
+
+    // gain and corners
+    parameter real gain       = 99.05    from (0:inf);      // midband (V/V)
+    parameter real fl         = 3.755e-3 from (0:inf);      // high-pass corner (Hz)
+    parameter real fh         = 12.34e3  from (0:inf);      // upper corner with the load cl (Hz)
+    parameter real fp2        = 1.691e6  from (0:inf);      // second pole of the loop (Hz)
+    parameter real cl         = 5e-12    from (0:inf);      // load of the fit (F)
+
+    // offset and input-referred noise
+    parameter real vos        = 13.3e-6;                    // OTA input offset (V)
+    parameter real vn_white   = 28.09e-9 from [0:inf);      // white density (V/rtHz)
+    parameter real vn_flicker = 415e-9   from [0:inf);      // flicker density at 1 Hz (V/rtHz)
+    parameter real af         = 0.875    from (0:2];        // flicker exponent of the power
+    parameter real vn_pseudo  = 21.8e-9  from [0:inf);      // pseudo-resistors at 1 Hz (V/rtHz)
+
+    real vin, target, gm;
+
+    analog begin
+
+        // input noise on a 1 Ohm branch
+        // The pseudo-resistors' current noise reaches the input through Cin,
+        // so its density falls as 1/f in every corner.
+        I(noisy) <+ V(noisy);
+        I(noisy) <+ white_noise(vn_white * vn_white, "white");
+        I(noisy) <+ flicker_noise(vn_flicker * vn_flicker, af, "flicker");
+        I(noisy) <+ flicker_noise(vn_pseudo * vn_pseudo, 2, "pseudo");
+        vin = V(elp, eln) + V(noisy);
+
+        // high-pass corner
+        I(baseline) <+ V(baseline) - vin;
+        I(baseline) <+ ddt(V(baseline)) / (`M_TWO_PI * fl);
+
+        // The OTA offset reaches out at unity gain, because Cin blocks DC.
+        target = vos + gain * (vin - V(baseline));
+
+        // loop, second pole ahead of the output transconductance
+        // out is driven by a current, as by the OTA, so the load on out sets
+        // the upper corner and out needs a capacitive load of its own.
+        gm = `M_TWO_PI * fh * cl;
+        I(drive) <+ V(drive) - (target - V(out, vmid));
+        I(drive) <+ ddt(V(drive)) / (`M_TWO_PI * fp2);
+        I(out, vmid) <+ -gm * V(drive);
+
+    end
+
+endmodule
