@@ -21,8 +21,8 @@ rforce_p xdut.xamp.inp xdut.vmid 1e18
 rforce_n xdut.xamp.inn out       1e18
 
 .control
-* Newton needs more than its default 100 iterations in mode 11 for some
-* mismatch samples.
+* Newton needs more than its default 100 iterations for some mismatch
+* samples.
 option itl1=1000
 
 * Vectors made before the first analysis live in the constant plot, so they
@@ -52,13 +52,14 @@ op
 let reading_v10 = v(atb)
 print reading_v10
 
-* open-loop offset in mode 11, switches S5 and S6 open
+* open-loop offset in normal mode, switches S5 and S6 open
 * The bench wire closes the OTA at unity gain, so out sits at vmid - Vos
 * A / (1 + A), and v(inp) - v(inn) is the input that puts out at vmid to
-* within Vos / A, below 0.1 uV for every sample. The part settles in mode 11
-* before the wires close, because one step from mode 10 to the closed loop
-* did not converge for every sample.
-alter vtm0 dc = supply
+* within Vos / A, below 0.1 uV for every sample. The part settles in normal
+* mode before the wires close, because one step from mode 10 to the closed
+* loop did not converge for every sample, and mode 11 failed for some
+* samples on the standard-cell decoder.
+alter vtm1 dc = 0
 op
 alter rforce_p = 1
 alter rforce_n = 1

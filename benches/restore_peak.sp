@@ -7,7 +7,12 @@
 .include benches/frontend.inc
 
 vdd   vdd   0 {vdd}
-vrst  rst_n 0 pwl(0 0 2.5m 0 2.5001m {vdd})
+vrst  rst_src 0 pwl(0 0 2.5m 0 2.5001m {vdd})
+* rst_n through the digital core's output impedance
+* Driven straight from the source, the rising edge stopped the transient at
+* ss_cold on the standard-cell decoder.
+rrst  rst_src rst_n 1k
+crst  rst_n   0     50f
 vtm1  tm1   0 0
 vtm0  tm0   0 0
 vtst  tstim 0 {vdd/2}

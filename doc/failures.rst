@@ -370,3 +370,27 @@ out at 1.70 V at ff_hot, and the charge collects on Cf.
 
 **Fix.** None yet. A restore pulse (rst_n low) clears it, as after any
 overload. The soft release, which is later work, must take it into account.
+
+24. Runs that stopped on the standard-cell decoder
+--------------------------------------------------
+
+**Failure.** The first CI run with the flow's decoder netlist lost three
+runs that had passed on the hand-drawn decoder. ``function`` and
+``restore_peak`` at ss_cold stopped with "timestep too small" at the rising
+edge of rst_n, naming the node ib_ota, and the operating point in mode 11 of
+``offset`` failed at tt in mismatch sample 14, ending on a singular matrix
+at the enable inverter of S1.
+
+**Cause.** Not traced beyond this. The transients failed only with
+ngspice's hsa behaviour, which signoff sets, and only with rst_n driven
+straight from an ideal source. Driving every pin of the offset bench through
+1 kOhm and 50 fF made four other samples fail instead, in modes 01 and 11,
+so the operating points of that bench depend on small changes of the
+netlist.
+
+**Fix.** ``function`` and ``restore_peak`` drive rst_n through 1 kOhm and
+50 fF, as the digital core's output would, and pass at ss_cold (39.91 dB and
+0.419 V). The offset bench takes the open-loop offset from normal mode
+instead of mode 11, with S5 and S6 open in both. Sample 1 reads the same
+offset either way to 4 nV. At tt, samples 14, 21, 23, 24 and 26, which had
+failed in one of the two trials, converge, as do samples 5, 9 and 17.

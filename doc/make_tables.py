@@ -45,12 +45,25 @@ EXTRA_FIGURES = [
     ("input",  "zin_cm_mohm_50hz",   "Common-mode input impedance, 50 Hz",   "MOhm"),
     ("input",  "cm_low_v",           "Input common-mode range, lower end",   "V"),
     ("input",  "cm_high_v",          "Input common-mode range, upper end",   "V"),
-    ("model",  "model_gain_db",      "Model midband gain",                   "dB"),
-    ("model",  "model_fh_khz",       "Model upper corner",                   "kHz"),
-    ("model",  "model_fl_hz",        "Model high-pass corner",               "Hz"),
-    ("model",  "gain_error_db",      "Model gain against transistors",       "dB"),
-    ("model",  "fl_error_pct",       "Model high-pass corner error",         "%"),
-    ("model",  "noise_error_pct",    "Model noise error",                    "%"),
+]
+
+# The model bench's figures, transistors and model side by side per corner
+MODEL_FIGURES = [
+    ("gain_db",             "Midband gain, core",                "dB"),
+    ("model_gain_db",       "Midband gain, model",               "dB"),
+    ("fh_khz",              "Upper corner, core",                "kHz"),
+    ("model_fh_khz",        "Upper corner, model",               "kHz"),
+    ("fh_error_pct",        "Upper corner, model error",         "%"),
+    ("fl_hz",               "High-pass corner, core",            "Hz"),
+    ("model_fl_hz",         "High-pass corner, model",           "Hz"),
+    ("model_fp2_khz",       "Second pole, model",                "kHz"),
+    ("vn_uvrms",            "Noise 1 Hz to 1 kHz, core",         "uVrms"),
+    ("noise_error_pct",     "Noise, model error",                "%"),
+    ("model_vn_white_nv",   "White noise density, model",        "nV/rtHz"),
+    ("model_vn_flicker_nv", "Flicker density at 1 Hz, model",    "nV/rtHz"),
+    ("model_af",            "Flicker exponent, model",           ""),
+    ("model_vn_pseudo_nv",  "Pseudo-resistor term at 1 Hz",      "nV/rtHz"),
+    ("model_offset_uv",     "Output offset at DC, model",        "uV"),
 ]
 
 LOGS = ("run.log", "post.log", "command.log")
@@ -74,10 +87,14 @@ def load_config(path):
         config = tomllib.load(handle)
     rows = []
     included = config.get("include")
+    # Paths in a configuration count from the project's root, above signoff/.
     for name in ([included] if isinstance(included, str) else included or []):
-        rows += load_config(name)[0]
+        rows += load_config(path.resolve().parent.parent / name)[0]
+    corners = []
+    for name in ([included] if isinstance(included, str) else included or []):
+        corners += load_config(path.resolve().parent.parent / name)[1]
     rows += config.get("spec", [])
-    return rows, [corner["name"] for corner in config.get("corner", [])]
+    return rows, corners + [corner["name"] for corner in config.get("corner", [])]
 
 
 def load_values(path):
@@ -97,7 +114,7 @@ def load_values(path):
                 raise TableError(f"{path}: row {line['row']} has no number at {line['where']}")
             if not math.isfinite(value):
                 raise TableError(f"{path}: row {line['row']} is not finite at {line['where']}")
-            values.setdefault(line["row"], {})[line["where"]] = value
+            values.setdefault(line["row"], {}).setdefault(line["where"], []).append(value)
     if not values:
         raise TableError(f"{path}: no rows")
     return values
@@ -120,18 +137,21 @@ def read_figures(folder):
 # Summary of one figure
 # ============================================================================
 
-def summary(by_where):
+def summary(by_where, upper=True):
     """Least, typical and greatest of a figure over corners and samples.
 
-    The typical value is the one at tt, or the mean of the tt samples where
-    the row has only samples."""
-    if not by_where:
+    by_where holds a list of values for each place. The typical value is the
+    one at tt, the worse of several there (the greater where upper is true),
+    or the mean of the tt samples where the row has only samples."""
+    values = [v for found in by_where.values() for v in found]
+    if not values:
         raise TableError("no values")
-    values = list(by_where.values())
-    nominal = [v for where, v in by_where.items() if where.split()[0] == "tt" and "sample" not in where]
-    samples = [v for where, v in by_where.items() if where.split()[0] == "tt" and "sample" in where]
+    nominal = [v for where, found in by_where.items() if where.split()[0] == "tt" and "sample" not in where
+               for v in found]
+    samples = [v for where, found in by_where.items() if where.split()[0] == "tt" and "sample" in where
+               for v in found]
     if nominal:
-        typical = nominal[0]
+        typical = max(nominal) if upper else min(nominal)
     elif samples:
         typical = statistics.fmean(samples)
     else:
@@ -179,8 +199,9 @@ def row_table(rows, values):
         bench = row["figure"].split(".")[0]
         if row["name"] not in values:
             raise TableError(f"row {row['name']} has no value in the run")
-        least, typical, greatest = summary(values[row["name"]])
-        about = row.get("about", row["name"]).split(",")[0]
+        upper = row.get("max") is not None and row.get("min") is None
+        least, typical, greatest = summary(values[row["name"]], upper)
+        about = row.get("about", row["name"])
         if row.get("stretch"):
             about += " (stretch)"
         lines.append([row["name"], about, number(least), number(typical), number(greatest),
@@ -197,11 +218,24 @@ def extra_table(folder, corners):
             figures = read_figures(run)
             if figure not in figures:
                 raise TableError(f"{bench} printed no {figure} at {corner} ({run})")
-            by_corner[corner] = figures[figure]
+            by_corner[corner] = [figures[figure]]
         least, typical, greatest = summary(by_corner)
         lines.append([about, number(least), number(typical), number(greatest), unit,
                       SOURCES.get(bench, "?"), bench])
     return simple_table(["Parameter", "Min", "Typ", "Max", "Unit", "Source", "Bench"], lines)
+
+
+def model_table(folder, corners):
+    columns = {corner: read_figures(folder / "spec" / "model" / corner) for corner in corners}
+    lines = []
+    for figure, about, unit in MODEL_FIGURES:
+        line = [about]
+        for corner in corners:
+            if figure not in columns[corner]:
+                raise TableError(f"model printed no {figure} at {corner}")
+            line.append(number(columns[corner][figure]))
+        lines.append(line + [unit])
+    return simple_table(["Figure", *corners, "Unit"], lines)
 
 
 def main(argv):
@@ -223,6 +257,10 @@ def main(argv):
             "The figures below have no limit and are given for the user.",
             "",
             *extra_table(folder, corners),
+            "",
+            "The model bench fits the model to the extracted core at each corner.",
+            "",
+            *model_table(folder, corners),
             "",
         ]
     except TableError as error:

@@ -16,24 +16,30 @@ import make_tables  # noqa: E402
 
 
 def test_summary_picks_least_typical_greatest():
-    least, typical, greatest = make_tables.summary({"ss_cold": 10.6, "tt": 12.4, "ff_hot": 14.6})
+    least, typical, greatest = make_tables.summary({"ss_cold": [10.6], "tt": [12.4], "ff_hot": [14.6]})
     assert (least, typical, greatest) == (10.6, 12.4, 14.6)
 
 
 def test_summary_in_the_other_order():
-    least, typical, greatest = make_tables.summary({"ff_hot": 10.6, "tt": 14.6, "ss_cold": 12.4})
+    least, typical, greatest = make_tables.summary({"ff_hot": [10.6], "tt": [14.6], "ss_cold": [12.4]})
     assert (least, typical, greatest) == (10.6, 14.6, 14.6)
 
 
+def test_summary_takes_the_worse_of_two_typical_values():
+    by_where = {"tt": [7.8, 0.0], "ss_cold": [11.0, 0.0]}
+    assert make_tables.summary(by_where, upper=True) == (0.0, 7.8, 11.0)
+    assert make_tables.summary({"tt": [0.0, 7.8]}, upper=False) == (0.0, 0.0, 7.8)
+
+
 def test_summary_of_samples_only_takes_their_mean():
-    least, typical, greatest = make_tables.summary({"tt sample 1": 90.0, "tt sample 2": 100.0})
+    least, typical, greatest = make_tables.summary({"tt sample 1": [90.0], "tt sample 2": [100.0]})
     assert (least, typical, greatest) == (90.0, 95.0, 100.0)
 
 
 def test_values_are_read_by_row_and_place():
     values = make_tables.load_values(CASES / "tables_values.csv")
-    assert values["gain"]["ss_cold"] == pytest.approx(39.91)
-    assert values["cmrr"]["tt sample 2"] == pytest.approx(90.3)
+    assert values["gain"]["ss_cold"] == [pytest.approx(39.91)]
+    assert values["cmrr"]["tt sample 2"] == [pytest.approx(90.3)]
 
 
 def test_garbled_value_fails():
@@ -65,3 +71,11 @@ def test_numbers_keep_four_figures():
     assert make_tables.number(0.30912) == "0.3091"
     assert make_tables.number(-66.4) == "-66.40"
     assert make_tables.number(12345.6) == "12346"
+
+
+def test_model_table_needs_every_figure(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("gain_db = 39.92\nmodel_gain_db = 39.92\n")
+    with pytest.raises(make_tables.TableError):
+        make_tables.model_table(tmp_path, ["tt"])

@@ -136,7 +136,9 @@ checks.
 
 The project needs `signoff`, the sign-off command of this machine. Only a
 verdict of SIGNOFF PASS is signed off. It also needs ngspice, Magic with the
-kit under `$PDK_ROOT`, GNU make and Python 3. The Makefile installs numpy and
+kit under `$PDK_ROOT`, OpenVAF, Icarus Verilog, Yosys and OpenROAD with its
+stock flow under `$FLOW_HOME`, KLayout's Python for the layout picture, GNU
+make and Python 3. The Makefile installs numpy, scipy, matplotlib and
 pytest.
 
 Two commands do all the set-up on a fresh machine:
@@ -144,7 +146,7 @@ Two commands do all the set-up on a fresh machine:
 | Command             | What it does                                                        |
 |---------------------|---------------------------------------------------------------------|
 | `make characterise` | every bench at the typical corner, each followed by its table of rows |
-| `make test`         | the pytest cases of the tester procedure                            |
+| `make test`         | the pytest cases of the tester procedure, model fit, decoder tools and tables |
 
 `make characterise` draws the core, runs every bench and then exits non-zero
 if any row was missed at tt, as `restore_signal_peak` is now. The other
@@ -153,10 +155,13 @@ targets are listed below.
 | Command             | What it does                                                        |
 |---------------------|---------------------------------------------------------------------|
 | `make layout`       | draws the core into build/layout (Magic's cells and a GDS)          |
+| `make logic`        | the decoder's Icarus bench, its OpenROAD flow and its SPICE netlist |
+| `make model`        | compiles the Verilog-A model with OpenVAF                           |
+| `make model-record` | fits the model at tt and runs a 10 s ECG-like record on it          |
 | `make signoff`      | every configuration in signoff/ at every corner, as CI does         |
 | `make crossings`    | the shortest bench of each block at the four corner crossings       |
 | `make unit-plate`   | the plate capacitance inside one MIM unit, a constant of the core bench |
-| `make plots`        | the picture of the layout in doc/, with KLayout's Python (`PYTHON_EXE`) |
+| `make plots`        | the layout picture and the datasheet's curves in doc/               |
 
 The tester procedure reads a file of bus readings and prints the offset and
 the gain:
@@ -165,15 +170,24 @@ the gain:
 python3 tester/comtap_tester.py tests/cases/tester_bus_offset_3mv.txt
 ```
 
+The datasheet's tables are generated from a sign-off run:
+
+```
+python3 doc/make_tables.py signoff/comtap.toml build/signoff/comtap "RUN" doc/characteristics.rst
+```
+
 ## 5. Repository
 
 | Folder    | Contents                                                 |
 |-----------|----------------------------------------------------------|
-| spice/    | one subcircuit per file, and the capacitor-array generator |
+| spice/    | one subcircuit per file, the capacitor-array generator and the decoder netlist generator |
 | layout/   | Magic Tcl scripts of the drawn core, one per block       |
 | benches/  | ngspice decks, one per bench, and their post-processing  |
+| rtl/, tb/ | the decoder in SystemVerilog and its Icarus bench        |
+| flow/     | the decoder's OpenROAD configuration, constraints and flow script |
+| model/    | the Verilog-A model, its fit and the long record         |
 | tester/   | the tester procedure                                     |
 | tests/    | pytest cases, their inputs in tests/cases, fault patches in tests/faults |
 | signoff/  | configurations, the locked limits and the pending list   |
 | crossings/| the configuration of the corner crossings, kept out of CI |
-| doc/      | design review, design-failure notes, corner crossings, layout picture |
+| doc/      | datasheet, design review, design-failure notes, corner crossings, plots |
