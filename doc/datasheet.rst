@@ -109,8 +109,8 @@ after a lead-on, and a soft release that removes the error is later work.
 The tables of this section are generated from one run of
 ``signoff run signoff/comtap.toml``, named in their first lines. Min and Max
 are over the three sign-off corners and, where a row has them, the 30
-fixed-seed mismatch samples. Typ is the value at tt. The corners are listed
-below.
+fixed-seed mismatch samples. Typ is the value at tt, or the mean of the tt
+samples for a row that has only samples. The corners are listed below.
 
 =======  =======  ======  ===========  =====================
 Corner   Process  Supply  Temperature  Resistors, capacitors
@@ -140,9 +140,12 @@ restore_signal_peak is the one row that is not met (section 3).
 5. Typical performance curves
 -----------------------------
 
-The curves below come from ``make plots``, which runs ``ac``, ``noise`` and
-``output`` at the three corners on the extracted core and draws them with
-``doc/plot_datasheet.py``.
+The curves below come from ``make plots`` on commit 290bfd1, which runs
+``ac``, ``noise`` and ``output`` at the three corners on the extracted core
+with ``signoff sim`` and draws them with ``doc/plot_datasheet.py``. They
+show the frequency response, the input-referred noise density with the
+electrode resistors noiseless, and the output during the slew step of the
+``output`` bench.
 
 .. image:: comtap_response.png
 
@@ -160,8 +163,8 @@ the input through Cin, as ``in / (2 pi f Cin)``. With R = 1.70 TOhm (the
 least value of ``pseudoresistor_hot``) and Cin = 20 pF, each resistor adds
 0.84 uVrms from 1 Hz to 1 kHz, and both together 1.19 uVrms. At the
 project's floor of 1.0 TOhm and the low-corner Cin of 17.5 pF, both add
-1.77 uVrms. Added in quadrature to the worst ``.noise`` figure at ff_hot,
-the total stays below NOISE_TOTAL uVrms, against the specification's 6 uVrms.
+1.77 uVrms. Added in quadrature to the worst ``.noise`` figure, 1.89 uVrms at
+ff_hot, they give 2.23 and 2.59 uVrms, against the specification's 6 uVrms.
 This is a hand estimate, not a simulation, and it is an upper bound of what
 is left out, because ``.noise`` already holds the channel noise of the same
 devices.

@@ -201,7 +201,7 @@ def row_table(rows, values):
             raise TableError(f"row {row['name']} has no value in the run")
         upper = row.get("max") is not None and row.get("min") is None
         least, typical, greatest = summary(values[row["name"]], upper)
-        about = row.get("about", row["name"])
+        about = row.get("about", row["name"]).split("; ")[0].split(", so ")[0]
         if row.get("stretch"):
             about += " (stretch)"
         lines.append([row["name"], about, number(least), number(typical), number(greatest),

@@ -49,44 +49,52 @@ the same time on every later pulse.
 
 ## 2. Results
 
-The drawn core (`comtap_amp`: OTA, capacitor array, pseudo-resistors, S5
-and S6) is simulated from its extracted netlist in every bench that holds
-it, with capacitance extracted by Magic. The other blocks are schematics
-with junction areas and estimated wire loads. The table below gives the
-figures at tt (1.8 V, 27 C), each from
-`signoff sim signoff/comtap.toml BENCH --corner tt` with the bench that the
-last column names, as `make characterise` runs them. The source column says
-whether a figure comes from the extracted core or from the schematic alone.
-No figure comes from the model yet.
+Every figure below comes from the CI run of commit 290bfd1, in which
+`.ci/run` ran `signoff run signoff/comtap.toml` whole on a fresh clone, at
+the three sign-off corners and with the 30-sample mismatch runs. The drawn
+core (`comtap_amp`: OTA, capacitor array, pseudo-resistors, S5 and S6) is
+simulated from its Magic extraction in every bench that holds it, and the
+other blocks are schematics with junction areas and estimated wire loads.
+The model column gives the Verilog-A model that the `model` bench fits to
+the extracted core at tt, biased by the bias block's schematic, in the same
+run. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
 
-| Figure                                      | Value       | Specification   | Source                  | Bench         |
-|---------------------------------------------|-------------|-----------------|-------------------------|---------------|
-| Midband gain at 100 Hz, 5 pF load           | 39.92 dB    | 40 +- 0.5 dB    | extracted core          | `ac`          |
-| Upper -3 dB corner, 5 pF load               | 12.40 kHz   | at least 5 kHz  | extracted core          | `ac`          |
-| Lower -3 dB corner at 70 C                  | 0.398 Hz    | at most 1 Hz    | extracted core          | `ac`          |
-| Input-referred noise, 1 Hz to 1 kHz         | 1.68 uVrms  | at most 6 uVrms | extracted core          | `noise`       |
-| CMRR at 50 Hz, worst of 30 samples          | 90.3 dB     | at least 60 dB  | schematic               | `cmrr`        |
-| Input-referred PSRR at 1 kHz                | 77.7 dB     | at least 60 dB  | extracted core          | `psrr`        |
-| Offset reading error, worst of 30 samples   | 0.30 uV     | at most 500 uV  | extracted core          | `offset`      |
-| Normal-mode power                           | 20.2 uW     | at most 40 uW   | extracted core          | `power`       |
-| THD, 5 mVpp at 100 Hz                       | -66.4 dB    | at most -60 dB  | extracted core          | `thd`         |
-| Whole-circuit gain, 40 Hz in a transient    | 39.92 dB    | 40 +- 0.5 dB    | extracted core          | `function`    |
-| Rejection of 100 mVpp of 50 Hz mains        | 75.8 dB     | at least 60 dB  | extracted core          | `function`    |
-| Gain read by the tester procedure           | 99.06       | 94.4 to 105.9   | extracted core          | `gain_bench`  |
-| Core alone, midband gain                    | 39.92 dB    | 40 +- 0.5 dB    | extracted core          | `core` (core configuration) |
-| Coupling from out to inn beyond Cf          | 0.784 fF    | below 1 fF      | extracted core          | `core` (core configuration) |
-| Phase margin, normal-mode loop              | 90.2 deg    | at least 60 deg | schematic               | `stab_amp`    |
-| Phase margin, offset-bench loop             | 85.4 deg    | at least 45 deg | schematic               | `stab_offset` |
-| Phase margin, mid-supply buffer, 1 and 12 pF| 88.1 deg    | at least 60 deg | schematic               | `stab_ref`    |
-| Phase margin, bus buffer on 50 pF, 1 MOhm   | 79.4 deg    | at least 60 deg | schematic               | `stab_bus`    |
-| Bias start-up, 1 us and 1 ms ramps          | 7.8 us      | at most 100 us  | schematic               | `startup`     |
-| Least stack margin above saturation         | 113.0 mV    | at least 100 mV | extracted core          | `headroom`    |
-| The same at 1.62 V and 70 C                 | 114.9 mV    | at least 100 mV | extracted core          | `headroom`    |
-| Recovery after a restore pulse              | 0 ms        | at most 0.5 ms  | extracted core          | `restore`     |
-| Recovery after power-up                     | 0 ms        | at most 0.5 ms  | extracted core          | `powerup`     |
-| Pseudo-resistor at 70 C                     | 1.80 TOhm   | at least 1 TOhm | schematic               | `pseudores`   |
-| Mid-supply filter corner                    | 3.13 Hz     | 1 to 10 Hz      | schematic               | `midref`      |
-| Out from vmid, release at a peak (missed)   | 443 mV      | at most 250 mV  | extracted core          | `restore_peak`|
+| Figure                                      | tt, transistors | tt, model   | Worst over corners     | Limit           | Source                  | Bench         |
+|---------------------------------------------|-----------------|-------------|------------------------|-----------------|-------------------------|---------------|
+| Midband gain at 100 Hz, 5 pF load           | 39.92 dB        | 39.92 dB    | 39.91 dB (ss_cold)     | 40 +- 0.5 dB    | extracted core          | `ac`          |
+| Upper -3 dB corner, 5 pF load               | 12.40 kHz       | 12.42 kHz   | 10.62 kHz (ss_cold)    | at least 5 kHz  | extracted core          | `ac`          |
+| Model upper corner against the core         | --              | 0.23 %      | 0.44 % (ff_hot)        | at most 10 %    | model and extracted core| `model`       |
+| Lower -3 dB corner at 70 C                  | 0.398 Hz        | 0.423 Hz (ff_hot) | 0.480 Hz (ff_hot) | at most 1 Hz    | extracted core          | `ac`          |
+| Input-referred noise, 1 Hz to 1 kHz         | 1.68 uVrms      | 1.64 uVrms  | 1.89 uVrms (ff_hot)    | at most 6 uVrms | extracted core          | `noise`       |
+| CMRR at 50 Hz, worst of 30 samples          | --              | --          | 90.3 dB (tt)           | at least 60 dB  | schematic               | `cmrr`        |
+| Input-referred PSRR at 1 kHz                | 77.7 dB         | --          | 77.0 dB (ff_hot)       | at least 60 dB  | extracted core          | `psrr`        |
+| Offset reading error, 30 samples a corner   | 0.28 uV         | --          | 1.25 uV (ff_hot)       | at most 500 uV  | extracted core          | `offset`      |
+| Normal-mode power                           | 20.2 uW         | --          | tt only                | at most 40 uW   | extracted core          | `power`       |
+| THD, 5 mVpp at 100 Hz                       | -66.4 dB        | --          | tt only                | at most -60 dB  | extracted core          | `thd`         |
+| Whole-circuit gain, 40 Hz in a transient    | 39.92 dB        | --          | 39.91 dB (ss_cold)     | 40 +- 0.5 dB    | extracted core          | `function`    |
+| Rejection of 100 mVpp of 50 Hz mains        | 75.8 dB         | --          | 74.7 dB (ff_hot)       | at least 60 dB  | extracted core          | `function`    |
+| Gain read by the tester procedure           | 99.06           | 99.05       | 98.88 (ss_cold sample 3) | 94.4 to 105.9 | extracted core          | `gain_bench`  |
+| Phase margin, normal-mode loop              | 90.2 deg        | --          | 90.2 deg (ss_cold)     | at least 60 deg | schematic               | `stab_amp`    |
+| Phase margin, offset-bench loop             | 85.4 deg        | --          | 83.3 deg (ff_hot)      | at least 45 deg | schematic               | `stab_offset` |
+| Phase margin, mid-supply buffer             | 88.1 deg        | --          | 84.7 deg (ff_hot)      | at least 60 deg | schematic               | `stab_ref`    |
+| Phase margin, bus buffer on 50 pF, 1 MOhm   | 79.4 deg        | --          | 74.1 deg (ff_hot)      | at least 60 deg | schematic               | `stab_bus`    |
+| Bias start-up, 1 us and 1 ms ramps          | 7.8 us          | --          | 11.0 us (ss_cold)      | at most 100 us  | schematic               | `startup`     |
+| Least stack margin above saturation         | 113.0 mV        | --          | 106.7 mV (ff_hot, 1.62 V) | at least 100 mV | extracted core      | `headroom`    |
+| Recovery after a restore pulse or power-up  | 0 ms            | --          | 0 ms                   | at most 0.5 ms  | extracted core          | `restore`, `powerup` |
+| Pseudo-resistor at 70 C                     | 1.80 TOhm       | --          | 1.70 TOhm (ff_hot)     | at least 1 TOhm | schematic               | `pseudores`   |
+| Mid-supply filter corner                    | 3.13 Hz         | --          | 2.24 to 5.19 Hz        | 1 to 10 Hz      | schematic               | `midref`      |
+| Decoder bench and reset test failures       | 0 and 0         | --          | no corner              | 0               | RTL in Icarus           | `logic`       |
+| Decoder setup and hold slack, routed        | 6.66, 0.70 ns   | --          | slow and fast          | at least 0 ns   | routed decoder          | `flow`        |
+| Decoder routing and antenna violations      | 0               | --          | no corner              | 0               | routed decoder          | `flow`        |
+| Out from vmid, release at a peak (missed)   | 443 mV          | --          | 443 mV (tt)            | at most 250 mV  | extracted core          | `restore_peak`|
+
+The model's gain in the tester row is its midband gain in linear terms. Its
+noise is that of the core alone, which leaves out S1 and the reference, so
+it lies below the front end's figure. The core configuration,
+`signoff run signoff/comtap_core.toml` in the same CI run, gave the core's
+own gain of 39.92 dB and 0.784 fF of extracted coupling from out to inn
+beyond the feedback unit's plates (at most 1 fF), with zero DRC errors and
+an LVS match.
 
 The loop-gain benches break the loop inside the core, so they wire the
 amplifier from its schematic cells, and CMRR is judged on the schematic as
@@ -95,26 +103,11 @@ stack margin, recovery, the pseudo-resistor, the filter corner, the
 coupling from out to inn and the release at a signal peak are the
 project's own. The others are the specification's. The release at a signal
 peak is not met: restore stores the input present when rst_n rises, and the
-soft release that removes it is later work. The row stands in
-`signoff/pending`.
-
-The binding rows on the extracted core over the three sign-off corners are
-given below, each from `signoff sim signoff/comtap.toml BENCH --corner C`.
-The CI run of `signoff run signoff/comtap.toml` gave the same worst figures.
-
-| Row            | tt          | ss_cold     | ff_hot      | Worst       | Specification   |
-|----------------|-------------|-------------|-------------|-------------|-----------------|
-| Midband gain   | 39.92 dB    | 39.91 dB    | 39.93 dB    | 39.91 dB    | 40 +- 0.5 dB    |
-| Upper corner   | 12.40 kHz   | 10.62 kHz   | 14.59 kHz   | 10.62 kHz   | at least 5 kHz  |
-| Noise          | 1.68 uVrms  | 1.69 uVrms  | 1.89 uVrms  | 1.89 uVrms  | at most 6 uVrms |
-| PSRR at 1 kHz  | 77.7 dB     | 77.3 dB     | 77.0 dB     | 77.0 dB     | at least 60 dB  |
-| Offset error   | 0.30 uV     | 0.30 uV     | 0.31 uV     | 0.31 uV     | at most 500 uV  |
-
-Every figure at every corner, with the 30-sample mismatch runs, is in the
-output of `signoff run signoff/comtap.toml`, and the drawn core's own checks
-in that of `signoff run signoff/comtap_core.toml`. Rows not yet met and parts
-not yet built are listed in `signoff/pending`. The corner crossings, run once
-outside CI, are recorded in the document Corner crossings.
+soft release that removes it is later work. That row and one corner
+crossing outside the sign-off corners (Corner crossings, section 5) stand in
+`signoff/pending`. The CI run planted the two circuit faults, the logic
+fault and the layout fault of `tests/faults` in copies of the project, and
+signoff caught each of them.
 
 ## 3. Layout
 
@@ -173,7 +166,7 @@ python3 tester/comtap_tester.py tests/cases/tester_bus_offset_3mv.txt
 The datasheet's tables are generated from a sign-off run:
 
 ```
-python3 doc/make_tables.py signoff/comtap.toml build/signoff/comtap "RUN" doc/characteristics.rst
+python3 doc/make_tables.py signoff/comtap.toml build/signoff/comtap "the run's name" doc/characteristics.rst
 ```
 
 ## 5. Repository
