@@ -99,7 +99,8 @@ Note that restore stores the input present when rst_n rises. A release
 during a signal leaves out displaced by 100 times that input, which decays
 through the pseudo-resistors over seconds at 27 C and minutes at 0 C.
 Released at the peak of a 5 mVpp input, out swings 443 mV from vmid
-(``restore_peak`` at tt, extracted core), against the project's 250 mV.
+(``restore_peak`` at tt on the extracted core, CI run of commit 290bfd1),
+against the project's 250 mV.
 This row is not met. The chip should release rst_n between heartbeats or
 after a lead-on, and a soft release that removes the error is later work.
 
@@ -160,11 +161,12 @@ ngspice's BSIM4 has no junction shot-noise source. At 70 C the pseudo-resistors
 conduct mainly through their p+ to n-well junctions at zero bias, whose shot
 noise equals the thermal noise of their conductance, ``4kT/R``. It reaches
 the input through Cin, as ``in / (2 pi f Cin)``. With R = 1.70 TOhm (the
-least value of ``pseudoresistor_hot``) and Cin = 20 pF, each resistor adds
+least value of ``pseudoresistor_hot`` in the CI run of commit 290bfd1, from
+the schematic) and Cin = 20 pF, each resistor adds
 0.84 uVrms from 1 Hz to 1 kHz, and both together 1.19 uVrms. At the
 project's floor of 1.0 TOhm and the low-corner Cin of 17.5 pF, both add
-1.77 uVrms. Added in quadrature to the worst ``.noise`` figure, 1.89 uVrms at
-ff_hot, they give 2.23 and 2.59 uVrms, against the specification's 6 uVrms.
+1.77 uVrms. Added in quadrature to the worst ``.noise`` figure of the same
+run, 1.89 uVrms at ff_hot on the extracted core, they give 2.23 and 2.59 uVrms, against the specification's 6 uVrms.
 This is a hand estimate, not a simulation, and it is an upper bound of what
 is left out, because ``.noise`` already holds the channel noise of the same
 devices.
@@ -173,15 +175,19 @@ The other figures not covered are the following.
 
 * The release at a signal peak is not met (section 3).
 * THD is specified and gated at tt only. At ff_hot the ``thd`` bench reads
-  -51.8 dB on the extracted core, and its cause has not been traced.
+  -51.82 dB on the extracted core (``signoff sim signoff/comtap.toml thd
+  --corner ff_hot`` on commit e666ae0), and its cause has not been traced.
 * At 1.62 V and 70 C with ss devices and low resistors, a crossing outside
   the sign-off corners, one NMOS cascode of the OTA keeps 75.3 mV above
-  saturation against the project's 100 mV (Corner crossings, section 5).
+  saturation on the extracted core against the project's 100 mV
+  (``make crossings`` on commit db487f9, Corner crossings, section 5).
 * The top of the electrode range lies 0.15 V below vdd at ff_hot, where the
   open switches S2 to S4 begin to conduct (table of section 4).
 * An overload of about 0.5 ms near the upper rail at 70 C leaves out about
   0.45 V low when it ends, because the open S6 leaks into inn. A restore
-  pulse clears it.
+  pulse clears it. This was read from the waveform of the ``output`` bench
+  at ff_hot on the extracted core (``signoff sim`` on the sources of commit
+  6cc58a0) and is not a printed figure.
 * Pad, ESD and package capacitances are not modelled, so the input
   impedances are upper bounds.
 
@@ -275,7 +281,8 @@ every change between codes, and holds tm1 and tm0 at x and z under reset.
 The stock OpenROAD flow for sky130hd places and routes it at the slow
 (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 %
 derate, against a 20 ns virtual clock of the digital core that drives the
-pins. It has 21 cells in 131 um2. Its netlist of sky130_fd_sc_hd cells, turned
+pins. In the flow run of the CI run of commit db487f9 it has 21 cells in
+131 um2. Its netlist of sky130_fd_sc_hd cells, turned
 into ``spice/comtap_tmdec.spice`` by ``spice/gen_tmdec.py``, is the decoder
 of every analog bench. The rows logic_bench, logic_reset, logic_setup_slack,
 logic_hold_slack and logic_routed of section 4 give its figures.
@@ -283,14 +290,17 @@ logic_hold_slack and logic_routed of section 4 give its figures.
 10. Layout
 ----------
 
-The drawn core, ``comtap_amp``, measures 313 x 341 um (0.107 mm2). The
+The drawn core, ``comtap_amp``, measures 313 x 341 um (0.107 mm2, the
+area figure of ``signoff run signoff/comtap_core.toml`` in the CI run of
+commit db487f9). The
 capacitor array of 202 units lies above the OTA in common centroid with a
 ring of dummy units. Every top plate is on inp or inn and every bottom plate
 on a driven node. The OTA's input pair is one interdigitated row of 56
 fingers with dummies at both ends, in a well of its own on the common
 source. S5, S6 and the two pseudo-resistors sit between array and OTA as
-mirrored pairs. ``signoff run signoff/comtap_core.toml`` finds zero DRC errors
-and an LVS match, and holds the extracted capacitance from out to inn,
-beyond the feedback unit's own plates, below 1 fF.
+mirrored pairs. In the same run ``signoff run signoff/comtap_core.toml``
+found zero DRC errors and an LVS match, a midband gain of the extracted core
+alone of 39.92 dB at every corner, and 0.784 fF of extracted capacitance
+from out to inn beyond the feedback unit's own plates, against 1 fF.
 
 .. image:: comtap_amp_layout.png

@@ -68,7 +68,10 @@ netlist.
      - Four pfet_01v8 devices of minimum diffusion, with their n-well
        junctions modelled.
      - ``pseudores`` row at 70 C at every process corner, and
-       ``ac.fl_hz`` at 70 C.
+       ``ac.fl_hz`` at 70 C. The datasheet, section 6, states that
+       ``.noise`` leaves out the junctions' shot noise, with a hand estimate
+       from the CI run of commit 290bfd1 (1.19 uVrms for both resistors at
+       1.70 TOhm, 1.77 uVrms at the 1.0 TOhm floor).
    * - R7
      - A dead bus (0 V or a rail) passes as zero offset.
      - test
@@ -90,10 +93,11 @@ netlist.
      - Whole-circuit transients from a bare supply ramp take hours.
      - CI time
      - Transients start from an operating point or from restore.
-     - The CI log records the time of each configuration's ``signoff run``:
-       920 s for ``signoff/comtap.toml`` and 39 s for
-       ``signoff/comtap_core.toml``, 974 s for build, tests and sign-off on
-       8 cores. It does not print each bench's time. The one transient from
+     - The CI log records the time of each configuration's ``signoff run``.
+       The CI run of commit db487f9, with the model, logic and flow benches
+       and the planted faults, took 1037 s for ``signoff/comtap.toml`` and
+       33 s for ``signoff/comtap_core.toml``, 1149 s for build, tests and
+       sign-off on 8 cores. It does not print each bench's time. The one transient from
        a ramp, ``powerup``, holds the amplifier in restore throughout.
 
 2. Findings of the second review
@@ -121,11 +125,12 @@ below with what was done.
    * - 2
      - Restore stores the signal present at release, and the error decays
        over minutes when cold.
-     - Not fixed. The datasheet will ask the chip's digital core to repeat
-       the pulse while the mean of out lies outside a window.
-     - Shown by ``restore_peak`` at tt: released at the +2.5 mV peak of a
-       5 mVpp, 100 Hz input, out settles 242 mV below vmid and swings
-       468 mV from it. Row ``restore_signal_peak`` (out within vmid +- 0.25 V)
+     - Not fixed. The datasheet, section 3, states the error and asks the
+       chip to release rst_n between heartbeats or after a lead-on. The soft
+       release is later work.
+     - Shown by ``restore_peak``: released at the +2.5 mV peak of a
+       5 mVpp, 100 Hz input, out swings 443 mV from vmid at tt on the
+       extracted core (CI run of commit 290bfd1). Row ``restore_signal_peak`` (out within vmid +- 0.25 V)
        is missed and listed in ``signoff/pending``.
    * - 3
      - The pseudo-resistor wells leak to the substrate, which no simulation
@@ -171,8 +176,8 @@ not built.
        ``comtap_amp``, driven by an inverter outside the drawn core, so the
        soft release can be added without redrawing. The release itself is
        later work.
-     - ``restore_peak`` at every corner: 469 mV of swing at tt on the
-       extracted core. Row ``restore_signal_peak`` is missed and listed in
+     - ``restore_peak`` at every corner: 443 mV of swing at tt on the
+       extracted core (CI run of commit 290bfd1). Row ``restore_signal_peak`` is missed and listed in
        ``signoff/pending``. ``restore``, ``powerup``, ``offset`` and
        ``gain_bench`` stay met with the split gates.
    * - E2

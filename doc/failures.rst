@@ -302,7 +302,9 @@ the schematic, against -66.4 dB at tt and -63.4 dB at ss_cold. Without the
 fifth cascode-bias piece the schematic reads -53.2 dB there, so that change
 is not its cause.
 
-**Cause.** Not traced. The datasheet will state the figure beside the row.
+**Cause.** Not traced. The same bench on the standard-cell decoder
+(``signoff sim signoff/comtap.toml thd --corner ff_hot`` on commit e666ae0)
+reads -51.82 dB. The datasheet states the figure beside the row.
 
 **Fix.** None.
 
