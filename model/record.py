@@ -183,13 +183,16 @@ def figures(time, out, differential, gain, low_hz):
     inputs = beats(time, clean_in, peaks)
     outputs = beats(time, clean_out, peaks)
     ratio = outputs[:, 1] / (100 * inputs[:, 1])
+
+    # The baseline's time constant is that of the fitted lower corner, read
+    # from the parameters and not measured on the record.
     return [
         ("electrode_offset_mv", float(np.median(differential)) * 1e3,         "{:.3f}"),
         ("r_wave_in_mv",        float(np.mean(inputs[:, 1])) * 1e3,           "{:.4f}"),
         ("r_wave_out_mv",       float(np.mean(outputs[:, 1])) * 1e3,          "{:.3f}"),
         ("r_wave_ratio",        float(np.mean(ratio)),                        "{:.5f}"),
         ("r_wave_spread_pct",   float(np.ptp(ratio) / np.mean(ratio)) * 100,  "{:.4f}"),
-        ("baseline_tau_s",      1 / (2 * math.pi * low_hz),                   "{:.2f}"),
+        ("fitted_tau_s",        1 / (2 * math.pi * low_hz),                   "{:.2f}"),
         ("baseline_start_mv",   outputs[0, 0] * 1e3,                          "{:.4f}"),
         ("baseline_drift_mv",   (outputs[-1, 0] - outputs[0, 0]) * 1e3,       "{:.4f}"),
         ("residual_offset_mv",  outputs[-1, 0] * 1e3,                         "{:.4f}"),

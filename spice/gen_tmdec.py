@@ -50,7 +50,13 @@ def kit_path():
 
 
 def read_kit(text):
-    """Pins in .subckt order and the device count of every cell."""
+    """Pins in .subckt order, device count and driving pins of every cell.
+
+    A pin drives if it reaches a device anywhere but a MOS gate, so a cell's
+    outputs (and a tie cell's resistor ends) drive and its inputs do not.
+    Every pin on an instance of another cell counts as driving, which errs
+    only in the macro cells that the flow never places.
+    """
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -69,12 +75,20 @@ def read_kit(text):
             if name is not None:
                 raise NetlistError(f"{words[1]} opens inside {name}")
             name = words[1]
-            cells[name] = (words[2:], 0)
+            cells[name] = (words[2:], 0, set())
         elif keyword == ".ends":
             name = None
         elif name is not None:
-            pins, devices = cells[name]
-            cells[name] = (pins, devices + 1)
+            pins, devices, drivers = cells[name]
+            models = [index for index, word in enumerate(words)
+                      if word.startswith(("sky130_fd_pr__", LIBRARY))]
+            if not models:
+                raise NetlistError(f"unparsed device line in {name}: {line.strip()}")
+            nodes = words[1:models[0]]
+            if "fet" in words[models[0]]:
+                nodes = nodes[:1] + nodes[2:]
+            drivers |= set(nodes) & set(pins)
+            cells[name] = (pins, devices + 1, drivers)
     if name is not None:
         raise NetlistError(f"{name} has no .ends")
     if not cells:
@@ -157,13 +171,14 @@ def subcircuit(netlist_text, kit, source):
         raise NetlistError(f"ports {directions} are not those of {MODULE}")
 
     dropped = Counter()
+    driven = set()
     lines = []
     for cell, instance, connections in instances:
         if not cell.startswith(LIBRARY):
             raise NetlistError(f"{instance} is {cell}, not a {LIBRARY[:-2]} cell")
         if cell not in kit:
             raise NetlistError(f"{cell} is not in the kit netlist")
-        pins, devices = kit[cell]
+        pins, devices, drivers = kit[cell]
         if devices == 0:
             dropped[cell] += 1
             continue
@@ -179,8 +194,12 @@ def subcircuit(netlist_text, kit, source):
             else:
                 nodes.append(f"open_{instance}_{pin}")
         lines.append((f"x{instance}", nodes, cell))
+        driven.update(connections[pin] for pin in drivers - set(SUPPLIES) if connections.get(pin))
     if not lines:
         raise NetlistError("the netlist holds no cell with devices")
+    undriven = [port for port in OUTPUTS if port not in driven]
+    if undriven:
+        raise NetlistError(f"no cell drives the output {', '.join(undriven)}")
 
     width = max(len(instance) for instance, _, _ in lines)
     text = [

@@ -14,7 +14,7 @@ rm -f "$work/comtap_tmdec_tb.vvp" "$work/logic.log"
 # the bench's nanoseconds.
 printf '+timescale+1ns/1ps\n' > "$work/timescale.f"
 iverilog -g2012 -Wall -c "$work/timescale.f" -o "$work/comtap_tmdec_tb.vvp" \
-    tb/comtap_switches.sv tb/comtap_tmdec_tb.sv rtl/comtap_tmdec.sv
+    tb/comtap_switches_pkg.sv tb/comtap_switches.sv tb/comtap_tmdec_tb.sv rtl/comtap_tmdec.sv
 vvp -n "$work/comtap_tmdec_tb.vvp" > "$work/logic.log"
 
 # Counts

@@ -53,9 +53,16 @@ def instance(lines, name):
 
 
 def test_kit_pin_order_and_devices(kit):
-    assert kit["sky130_fd_sc_hd__nand2_1"] == (["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], 4)
+    assert kit["sky130_fd_sc_hd__nand2_1"][:2] == (["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], 4)
     assert kit["sky130_fd_sc_hd__fill_1"][1] == 0
-    assert kit["sky130_fd_sc_hd__tapvpwrvgnd_1"] == (["VGND", "VPWR"], 0)
+    assert kit["sky130_fd_sc_hd__tapvpwrvgnd_1"][:2] == (["VGND", "VPWR"], 0)
+
+
+def test_kit_driving_pins(kit):
+    supplies = {"VGND", "VNB", "VPB", "VPWR"}
+    assert kit["sky130_fd_sc_hd__nand2_1"][2] - supplies == {"Y"}
+    assert kit["sky130_fd_sc_hd__dfrtp_1"][2] - supplies == {"Q"}
+    assert kit["sky130_fd_sc_hd__conb_1"][2] - supplies == {"HI", "LO"}
 
 
 def test_pins_follow_kit_not_verilog(kit):
@@ -94,6 +101,7 @@ def test_open_pin_gets_own_node(kit):
     (".B(_00_),\n    .Y(net6)", ".Q(_00_),\n    .Y(net6)", "not pins of"),
     (".A(net5),\n    .Y(net4)", ".A(1'b0),\n    .Y(net4)", "constant"),
     ("\nendmodule", "\n assign s4 = busen;\nendmodule", "assign"),
+    (".X(s56)", ".X()", "no cell drives the output s56"),
 ])
 def test_netlist_rejects(kit, old, new, message):
     text = case("tmdec_final.v")

@@ -235,9 +235,30 @@ def test_tail_node_of_either_netlist():
 # ============================================================================
 
 def signoff_environment(folder):
+    startup = folder / "startup"
+    startup.mkdir(exist_ok=True)
+    (startup / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                        "set numdgt=10\nset ngbehavior=hsa\n")
     return {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
             "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(CASES / "model_header.spice"),
-            "SIGNOFF_NETLIST": str(CASES / "model_netlist_extracted.spice")}
+            "SIGNOFF_NETLIST": str(CASES / "model_netlist_extracted.spice"),
+            "SPICE_USERINIT_DIR": str(startup)}
+
+
+def test_signoff_startup_lines_reach_the_fit(monkeypatch, tmp_path):
+    for name, value in signoff_environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    fit.compile_model(tmp_path, startup=fit.signoff_startup())
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert "set norefvalue" in lines and "set numdgt=10" in lines
+    assert lines[-1].startswith("osdi ")
+
+    (tmp_path / "startup" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    with pytest.raises(fit.FitError, match="num_threads"):
+        fit.signoff_startup()
+    monkeypatch.delenv("SPICE_USERINIT_DIR")
+    with pytest.raises(fit.FitError, match="SPICE_USERINIT_DIR"):
+        fit.signoff_startup()
 
 
 def test_settings(monkeypatch, tmp_path):
