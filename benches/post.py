@@ -262,23 +262,103 @@ def post_headroom(folder):
 # unit beside the device, from layout/unit_plate.tcl (make unit-plate).
 UNIT_PLATE_FF = 9.487
 
+# Ports of the core that carry no common mode. The OTA's inner nets join them.
+QUIET_PORTS = ["vss", "vdd", "vmid", "out", "s56n", "s56p", "ib"]
+
+
+def element_nets(line):
+    """Nets of one element line, split into fields, continuation joined."""
+    if line[0][0] in "Cc":
+        if len(line) != 4:
+            raise PostError(f"unparsed line: {' '.join(line)}")
+        return line[1:3]
+    if line[0][0] in "Xx":
+        fields = [field for field in line[1:] if "=" not in field]
+        if len(fields) < 3:
+            raise PostError(f"unparsed line: {' '.join(line)}")
+        return fields[:-1]
+    raise PostError(f"unparsed line: {' '.join(line)}")
+
+
+def instance_nets(lines, cell):
+    """Nets of every instance of one subcircuit, by instance name."""
+    return {line[0].lower(): [net.lower() for net in element_nets(line)]
+            for line in lines if line[-1].lower() == cell}
+
+
+def core_couplings(text):
+    """Extracted capacitance between each pair of nets of comtap_amp, in F."""
+    couplings = {}
+    nets = set()
+    for line in subcircuit(text, "comtap_amp"):
+        pair = [net.lower() for net in element_nets(line)]
+        nets.update(pair)
+        if line[0][0] in "Cc":
+            try:
+                value = float(line[3])
+            except ValueError:
+                raise PostError(f"unparsed line: {' '.join(line)}") from None
+            key = frozenset(pair)
+            couplings[key] = couplings.get(key, 0.0) + value
+    return couplings, nets
+
 
 def post_core(folder):
-    """Coupling from out to inn beyond the feedback unit's own plates."""
+    """Coupling of inp and inn to every net without common mode, and of out to both."""
     netlist = folder / "cells.spice"
     if not netlist.is_file():
         raise PostError(f"no cells.spice in {folder}")
     text = netlist.read_text()
     if not re.search(r"^\.subckt\s+comtap_amp\s", text, re.M | re.I):
         raise PostError("cells.spice holds no extracted comtap_amp")
-    coupling = 0.0
-    for line in subcircuit(text, "comtap_amp"):
-        if line[0].upper().startswith("C") and {line[1], line[2]} == {"inn", "out"}:
-            coupling += float(line[3])
+    couplings, nets = core_couplings(text)
+
+    def between(one, two):
+        return couplings.get(frozenset((one, two)), 0.0) * 1e15
+
+    # schematic nets of the core, by instance
+    amp = subcircuit((ROOT / "spice" / "comtap_amp.spice").read_text(), "comtap_amp")
+    ota_name, ota_ports = next(iter(instance_nets(amp, "comtap_ota").items()))
+    array_ports = next(iter(instance_nets(amp, "comtap_caparray").values()))
+    ota = subcircuit((ROOT / "spice" / "comtap_ota.spice").read_text(), "comtap_ota")
+    array = subcircuit((ROOT / "spice" / "comtap_caparray.spice").read_text(), "comtap_caparray")
+    array_map = dict(zip(["ptp", "ptn", "inp", "inn", "out", "vmid", "vss"], array_ports))
+    ota_map = dict(zip(["vdd", "vss", "inp", "inn", "out", "ib"], ota_ports))
+
+    inner = sorted({net.lower() for line in ota for net in element_nets(line)} - set(ota_map))
+    quiet = QUIET_PORTS + [f"{ota_name}_{net}" for net in inner]
+    missing = [net for net in quiet if net not in nets]
+    if missing:
+        raise PostError(f"the extracted core lacks {', '.join(missing)}")
+
+    # The pseudo-resistors' own nodes sit between a summing node and its far
+    # end, and the outer plates carry the electrodes, so both stay out.
+    moving = {"inp", "inn", array_map["ptp"], array_map["ptn"]}
+    for pins in instance_nets(amp, "comtap_pseudores").values():
+        moving.update(pins[2:])
+    extra = sorted({net for key in couplings for net in key
+                    if key & {"inp", "inn"} and net not in moving and net not in quiet})
+
+    # intended plates of the units, a unit plate each
+    plates = {}
+    for line in array:
+        top, bottom = (array_map[net.lower()] for net in element_nets(line))
+        plates[(top, bottom)] = plates.get((top, bottom), 0.0) + UNIT_PLATE_FF
+
+    total = 0.0
+    for net in quiet + extra:
+        difference = (between("inp", net) - plates.get(("inp", net), 0.0)
+                      - between("inn", net) + plates.get(("inn", net), 0.0))
+        total += difference
+        print(f"balance_{net}_ff = {difference:.3f}")
+    print(f"balance_sum_ff = {total:.3f}")
+
+    coupling = between("inn", "out")
     if coupling == 0.0:
         raise PostError("no capacitance between inn and out in the extracted core")
-    print(f"out_inn_ff = {coupling * 1e15:.3f}")
-    print(f"out_inn_extra_ff = {coupling * 1e15 - UNIT_PLATE_FF:.3f}")
+    print(f"out_inn_ff = {coupling:.3f}")
+    print(f"out_inn_extra_ff = {coupling - UNIT_PLATE_FF:.3f}")
+    print(f"out_inp_ff = {between('inp', 'out'):.3f}")
 
 
 POSTS = {"offset": post_offset, "core": post_core, "gain": post_gain, "function": post_function,

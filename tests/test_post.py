@@ -243,22 +243,81 @@ def test_headroom_missing_extracted_stack_fails(tmp_path):
 
 
 # ============================================================================
-# Coupling from out to inn
+# Balance of inp and inn, coupling from out
 # ============================================================================
 
-@pytest.mark.parametrize("pair", ["inn out", "out inn"])
-def test_core_coupling_beyond_unit(tmp_path, pair):
-    (tmp_path / "cells.spice").write_text("\n".join([
-        ".subckt comtap_amp vdd vss ptp ptn vmid out s56n s56p ib",
-        "X0 inn out sky130_fd_pr__cap_mim_m3_1 l=10 w=10",
-        f"Cw0 {pair} 9.987e-15",
-        f"Cw1 {pair} 0.3e-15",
-        "Cw2 inp out 5e-15",
-        ".ends comtap_amp"]) + "\n")
+def core_with_couplings(couplings, drop=None):
+    """An extracted comtap_amp with every schematic net of the OTA on its own
+    devices, the feedback units, S5's ports and the given capacitors in fF."""
+    ota = post.subcircuit((ROOT / "spice" / "comtap_ota.spice").read_text(), "comtap_ota")
+    ports = {"vdd", "vss", "inp", "inn", "out", "ib"}
+    lines = [".subckt comtap_amp vdd vss ptp ptn vmid out s56n s56p ib"]
+    for index, line in enumerate(ota):
+        nets = [net if net in ports else f"xota_{net}" for net in post.element_nets(line)]
+        lines.append(f"X{index} {' '.join(nets)} {line[len(nets) + 1]} w=1 l=1")
+    lines.append("X100 inp vmid sky130_fd_pr__cap_mim_m3_1 l=10 w=10")
+    lines.append("X101 inn out sky130_fd_pr__cap_mim_m3_1 l=10 w=10")
+    lines.append("X102 inp vmid s56n s56p vdd vss comtap_pass")
+    lines = [line for line in lines if line[0] == "." or drop not in line.split()[1:]]
+    for index, (pair, value) in enumerate(couplings.items()):
+        lines.append(f"Cw{index} {pair} {value}e-15")
+    lines.append(".ends comtap_amp")
+    return "\n".join(lines) + "\n"
+
+
+BALANCE = {"inp vss": 70.5, "vss inn": 70.2, "inp vmid": 9.687, "inn vmid": 0.1,
+           "inn out": 9.987, "out inn": 0.3, "inp out": 0.4, "inp xota_fp": 40.0,
+           "inn xota_fn": 40.2, "inn xota_cs": 0.05, "inp ptp": 1000.0, "inn ptn": 990.0,
+           "inp prp_well_a": 0.2, "inp inn": 30.0}
+
+
+def test_core_balance_per_net_and_sum(tmp_path):
+    (tmp_path / "cells.spice").write_text(core_with_couplings(BALANCE))
     completed = run_post("core", tmp_path)
     assert completed.returncode == 0, completed.stderr
-    assert "out_inn_ff = 10.287" in completed.stdout
-    assert "out_inn_extra_ff = 0.800" in completed.stdout
+    for line in ["balance_vss_ff = 0.300", "balance_vmid_ff = 0.100",
+                 "balance_out_ff = -0.400", "balance_xota_fp_ff = 40.000",
+                 "balance_xota_fn_ff = -40.200", "balance_xota_cs_ff = -0.050",
+                 "balance_s56p_ff = 0.000", "balance_sum_ff = -0.250",
+                 "out_inn_ff = 10.287", "out_inn_extra_ff = 0.800", "out_inp_ff = 0.400"]:
+        assert line in completed.stdout
+    assert "ptp" not in completed.stdout
+    assert "prp_well_a" not in completed.stdout
+
+
+def test_core_balance_counts_unnamed_nets(tmp_path):
+    couplings = dict(BALANCE, **{"inp net_1_2": 0.125})
+    (tmp_path / "cells.spice").write_text(core_with_couplings(couplings))
+    completed = run_post("core", tmp_path)
+    assert completed.returncode == 0, completed.stderr
+    assert "balance_net_1_2_ff = 0.125" in completed.stdout
+    assert "balance_sum_ff = -0.125" in completed.stdout
+
+
+@pytest.mark.parametrize("net", ["xota_vbnc", "s56n"])
+def test_core_balance_missing_net_fails(tmp_path, net):
+    (tmp_path / "cells.spice").write_text(core_with_couplings(BALANCE, drop=net))
+    completed = run_post("core", tmp_path)
+    assert completed.returncode == 1
+    assert "lacks" in completed.stderr and net in completed.stderr
+    assert "balance_sum_ff" not in completed.stdout
+
+
+@pytest.mark.parametrize("line", ["Cw99 inp vss 1.2fF", "Cw99 inp 1e-15", "R1 inp vss 10"])
+def test_core_balance_unparsed_line_fails(tmp_path, line):
+    netlist = core_with_couplings(BALANCE).replace(".ends", f"{line}\n.ends")
+    (tmp_path / "cells.spice").write_text(netlist)
+    completed = run_post("core", tmp_path)
+    assert completed.returncode == 1
+    assert "unparsed line" in completed.stderr
+
+
+def test_core_without_out_inn_coupling_fails(tmp_path):
+    couplings = {pair: value for pair, value in BALANCE.items() if "out" not in pair}
+    (tmp_path / "cells.spice").write_text(core_with_couplings(couplings))
+    completed = run_post("core", tmp_path)
+    assert completed.returncode == 1
+    assert "no capacitance between inn and out" in completed.stderr
 
 
 def test_core_coupling_without_extracted_core_fails(tmp_path):
