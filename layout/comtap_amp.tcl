@@ -58,18 +58,19 @@ place comtap_pseudores xprp $pr_x $pr_y
 place comtap_pseudores xprn [mirror $pr_x] $pr_y h
 
 # ============================================================================
-# Summing nodes and output
+# Summing nodes, vmid and output
 # ============================================================================
 # inp and inn drop from the array on metal3 and turn in to the OTA pads just
 # above them. Their via3 sits below the array's pad, whose via4 takes the
 # pad itself. out reaches the OTA on a thin metal2 line that crosses inn
 # once, at right angles and under a metal4 hop, which keeps that crossing
-# under 0.1 fF of the 1 fF that out may add to inn.
+# under 0.1 fF of the 1 fF that out may add to inn. vmid carries the mirror
+# image of that line across inp, so that both summing nodes see the same
+# crossing.
 
-set inp_x  125.57
-set vmid_x 148.76
-set out_x  164.42
-set inn_x  187.61
+foreach name {inp inn vmid out} {
+    set ${name}_x [lindex $caparray::pads($name) 0]
+}
 set ota_inp_x [expr {$centre - 20}]
 set ota_inn_x [expr {$centre + 20}]
 set ota_out_x [expr {$centre + 77}]
@@ -80,22 +81,21 @@ foreach {x ota_x} [list $inp_x $ota_inp_x $inn_x $ota_inn_x] {
     rect metal3 [expr {$x - 1}] 150 [expr {$x + 1}] 179.5
     via3 $x 179
     rect metal4 [expr {$x - 1}] 178.5 [expr {$x + 1}] 180.5
+
+    box [expr {$x - 1}]um 152um [expr {$x + 1}]um 158.5um
+    erase metal3
+    via3 $x 151.4
+    via3 $x 158.8
+    rect metal4 [expr {$x - 0.3}] 150.9 [expr {$x + 0.3}] 159.1
 }
 
-# inn hops onto metal4 where out passes under it
-box [expr {$inn_x - 1}]um 152um [expr {$inn_x + 1}]um 158.5um
-erase metal3
-via3 $inn_x 151.4
-via3 $inn_x 158.8
-rect metal4 [expr {$inn_x - 0.3}] 150.9 [expr {$inn_x + 0.3}] 159.1
-
 rect metal3 [expr {$ota_out_x - 0.5}] 147.5 [expr {$ota_out_x + 0.5}] 157.5
-via2 $ota_out_x 157
-rect metal2 $out_x 156.85 $ota_out_x 157.15
-via2 $out_x 157
-rect metal3 [expr {$out_x - 1}] 156.5 [expr {$out_x + 1}] 182
-
-rect metal3 [expr {$vmid_x - 1}] 158 [expr {$vmid_x + 1}] 182
+foreach {x end} [list $out_x $ota_out_x $vmid_x [mirror $ota_out_x]] {
+    via2 $end 157
+    rect metal2 [expr {min($x, $end)}] 156.85 [expr {max($x, $end)}] 157.15
+    via2 $x 157
+    rect metal3 [expr {$x - 1}] 156.5 [expr {$x + 1}] 182
+}
 
 net inp metal3 [expr {$inp_x - 1}] 165 [expr {$inp_x + 1}] 166
 net inn metal3 [expr {$inn_x - 1}] 165 [expr {$inn_x + 1}] 166
@@ -163,21 +163,23 @@ rect metal2 $s5_x [expr {$s5_y + 7.15}] [mirror $s5_x] [expr {$s5_y + 7.45}]
 # ============================================================================
 # The OTA's rails are carried left, where vdd and vss rise on metal3 to the
 # rails of the switches. vss also reaches the dummy frame of the array on
-# metal4, because metal3 must keep 1.34 um from the MIM bottom plates.
+# metal4, because metal3 must keep 1.34 um from the MIM bottom plates. The
+# switch rails run on past the inn column, so that inn crosses them as inp
+# does.
 
 rect metal2 11   0 79 2
 rect metal2 19.5 3 79 5
 rect metal3 11   0 13 159
 via2 12 1
 via2 12 158.75
-rect metal2 11 158.5 [expr {[mirror $s5_x] - 0.6}] 159.0
+rect metal2 11 158.5 [expr {$inn_x + 5}] 159.0
 
 rect metal3 19.5 3 21.5 182.5
 via2 20.5 4
 via2 20.5 159.75
 via3 20.5 182.1
 rect metal4 19.5 181.7 21.5 183.5
-rect metal2 19.5 159.5 [expr {[mirror $s5_x] + 1.0}] 160.0
+rect metal2 19.5 159.5 [expr {$inn_x + 5}] 160.0
 
 rect metal2 40 114.47 [expr {$centre - 78}] 115.37
 
@@ -187,10 +189,13 @@ rect metal2 40 114.47 [expr {$centre - 78}] 115.37
 
 pin vdd  metal2 1 11     0      15     2
 pin vss  metal2 2 22     3      26     5
-pin ptp  metal3 3 0      325.7  2      327.7
-pin ptn  metal3 4 311.18 323.7  313.18 325.7
-pin vmid metal3 5 147.76 158    149.76 159.5
-pin out  metal3 6 163.42 159    165.42 160
+foreach {name number} {ptp 3 ptn 4} {
+    lassign $caparray::pads($name) x y
+    set y [expr {$y + $array_y}]
+    pin $name metal3 $number [expr {$x - 1}] [expr {$y - 1}] [expr {$x + 1}] [expr {$y + 1}]
+}
+pin vmid metal3 5 [expr {$vmid_x - 1}] 158 [expr {$vmid_x + 1}] 159.5
+pin out  metal3 6 [expr {$out_x - 1}]  159 [expr {$out_x + 1}]  160
 pin s56n metal2 7 140    [expr {$s5_y - 1.15}] 141 [expr {$s5_y - 0.85}]
 pin s56p metal2 8 140    [expr {$s5_y + 7.15}] 141 [expr {$s5_y + 7.45}]
 pin ib   metal2 9 40     114.47 42     115.37

@@ -3,8 +3,12 @@
 # ============================================================================
 
 # Everything lives in its own namespace, because layout/comtap_amp.tcl sources
-# this file and keeps its own variables and helpers.
-namespace eval caparray {}
+# this file and keeps its own variables and helpers. It finds the centre of
+# each port in caparray::pads.
+namespace eval caparray {
+    variable pads
+    array set pads {}
+}
 
 # ============================================================================
 # Drawing helpers
@@ -51,7 +55,23 @@ proc caparray::place {name x y rows {flip 0}} {
     select clear
 }
 
+# Metal4 strips of a column, as offsets from its centre: the top-plate
+# stub runs down the middle of the top plates and the bottom-plate strap
+# along one side, which a flipped column takes to the other.
+proc caparray::stub_x {x flip} {
+    expr {$flip ? $x + 0.73 : $x - 0.73}
+}
+
+proc caparray::strap_x {x flip} {
+    expr {$flip ? $x - 5.67 : $x + 5.67}
+}
+
+proc caparray::strip {x y0 y1} {
+    rect metal4 [expr {$x - 0.26}] $y0 [expr {$x + 0.26}] $y1
+}
+
 proc caparray::draw {} {
+    variable pads
     set root [file dirname [file dirname [file normalize [info script]]]]
     file mkdir [file join $root build layout]
     cd [file join $root build layout]
@@ -63,33 +83,46 @@ proc caparray::draw {} {
     snap internal
 
     # ========================================================================
-    # Geometry (um), lower-left corner at 0 0
+    # Geometry (um), centre line at x = 156.59
     # ========================================================================
 
-    set first_x      10.53
+    set first_x      4.00
     set first_y      32.60
     set plate_half   5.93     ;# met3 bottom plate
     set plate_height 5.20
-    set top_half     5.535    ;# met4 top plate, on its wide side
     set top_edge     4.805
     set row_pitch    11.60    ;# the generator's pitch within a column
     set column_pitch 13.06
-    set centre_pitch 15.46    ;# room for the vmid and out lines
+    set line_pitch   15.46    ;# room for the vmid and out lines
+    set hop          3.50     ;# half width of the bus crossing
 
     # Whole columns mirror about the centre, so both centroids sit on it.
-    set pattern {D N P P N N P P N N P C P N N P P N N P P N D}
+    # The two centre columns hold the feedback units in their lowest row,
+    # positive on the left and negative on the right, each under dummies and
+    # with a tap to its bus as short as any column's.
+    set pattern {D N P P N N P P N N P C C P N N P P N N P P N D}
+
+    # Like columns of the left half stand in pairs, top plate to top plate,
+    # and the lone end columns turn their straps to the dummies, so that no
+    # top plate faces a dummy, a line or the other summing node's strap.
+    # The right half is the mirror image, every column flipped.
+    set left_flips {0 1 1 0 1 0 1 0 1 0 0 1}
+    set flips $left_flips
+    foreach flip [lreverse $left_flips] {
+        lappend flips [expr {!$flip}]
+    }
 
     set column_x {}
     set x $first_x
     for {set index 0} {$index < [llength $pattern]} {incr index} {
         lappend column_x $x
-        if {$index == 10 || $index == 11} {
-            set x [expr {$x + $centre_pitch}]
+        if {$index == 10 || $index == 12} {
+            set x [expr {$x + $line_pitch}]
         } else {
             set x [expr {$x + $column_pitch}]
         }
     }
-    set centre_x [lindex $column_x 11]
+    set centre_x [expr {([lindex $column_x 11] + [lindex $column_x 12]) / 2.0}]
     set left_x   [lindex $column_x 0]
     set right_x  [lindex $column_x end]
 
@@ -111,8 +144,8 @@ proc caparray::draw {} {
     set pad_bottom    [expr {$pad_top - 2.0}]
     set pad_y         [expr {($pad_top + $pad_bottom) / 2.0}]
 
-    set inn_bus_y     [expr {$core_bottom - 3.0}]
-    set inp_bus_y     [expr {$core_bottom - 7.0}]
+    set upper_bus_y   [expr {$core_bottom - 3.0}]
+    set lower_bus_y   [expr {$core_bottom - 7.0}]
     set ptn_bus_y     [expr {$core_top + 2.5}]
     set ptp_bus_y     [expr {$core_top + 4.5}]
 
@@ -120,23 +153,24 @@ proc caparray::draw {} {
     # Units
     # ========================================================================
 
+    set cf_row   [lindex $row_y 1]
+    set cf_names {xcfbp xcfbn}
     for {set index 0} {$index < [llength $pattern]} {incr index} {
-        set x [lindex $column_x $index]
+        set x    [lindex $column_x $index]
+        set flip [lindex $flips $index]
         switch [lindex $pattern $index] {
-            P { place xcinp_col$index $x $core_centre_y 10 }
-            N { place xcinn_col$index $x $core_centre_y 10 }
-            D { place xdummy_col$index $x $core_centre_y 10 }
+            P { place xcinp_col$index $x $core_centre_y 10 $flip }
+            N { place xcinn_col$index $x $core_centre_y 10 $flip }
+            D { place xdummy_col$index $x $core_centre_y 10 $flip }
             C {
-                place xdummy_low $x \
-                    [expr {([lindex $row_y 1] + [lindex $row_y 4]) / 2.0}] 4
-                place xcfbn $x [lindex $row_y 5] 1
-                place xcfbp $x [lindex $row_y 6] 1 1
-                place xdummy_high $x \
-                    [expr {([lindex $row_y 7] + [lindex $row_y 10]) / 2.0}] 4
+                set cf_names [lassign $cf_names name]
+                place $name $x $cf_row 1 $flip
+                place xdummy_col$index $x \
+                    [expr {([lindex $row_y 2] + [lindex $row_y 10]) / 2.0}] 9 $flip
             }
         }
-        place xdummy_bottom$index $x $ring_bottom_y 1
-        place xdummy_top$index $x $ring_top_y 1
+        place xdummy_bottom$index $x $ring_bottom_y 1 $flip
+        place xdummy_top$index $x $ring_top_y 1 $flip
     }
 
     # ========================================================================
@@ -150,117 +184,126 @@ proc caparray::draw {} {
     rect metal4 [expr {$frame_right - 1.0}] $frame_bottom $frame_right $frame_top
 
     # Ring rows stapled to the frame
-    foreach x $column_x {
-        rect metal4 [expr {$x - 0.99}] [expr {$ring_bottom_y - $top_edge + 0.1}] \
-            [expr {$x - 0.47}] [expr {$frame_bottom + 0.5}]
-        rect metal4 [expr {$x + 5.41}] [expr {$ring_bottom_y - 5.0}] \
-            [expr {$x + 5.93}] [expr {$frame_bottom + 0.5}]
-        rect metal4 [expr {$x - 0.99}] [expr {$ring_top_y + $top_edge - 0.1}] \
-            [expr {$x - 0.47}] [expr {$frame_top - 0.5}]
-        rect metal4 [expr {$x + 5.41}] [expr {$ring_top_y + 5.0}] \
-            [expr {$x + 5.93}] [expr {$frame_top - 0.5}]
+    foreach x $column_x flip $flips {
+        foreach {strip_x reach} [list [stub_x $x $flip] [expr {$top_edge - 0.1}] \
+                                     [strap_x $x $flip] 5.0] {
+            strip $strip_x [expr {$frame_bottom + 0.5}] [expr {$ring_bottom_y - $reach}]
+            strip $strip_x [expr {$ring_top_y + $reach}] [expr {$frame_top - 0.5}]
+        }
     }
 
     # Ring columns barred to the frame
     foreach {y0 y1} [list [expr {$core_bottom - 1.1}] [expr {$core_bottom - 0.6}] \
                          [expr {$core_top + 0.6}] [expr {$core_top + 1.1}]] {
-        rect metal4 $frame_left $y0 [expr {$left_x + 5.93}] $y1
-        rect metal4 [expr {$right_x - 0.99}] $y0 $frame_right $y1
+        rect metal4 $frame_left $y0 [expr {[strap_x $left_x 0] + 0.26}] $y1
+        rect metal4 [expr {[strap_x $right_x 1] - 0.26}] $y0 $frame_right $y1
+    }
+
+    # Centre dummies to the top ring
+    foreach index {11 12} {
+        set x    [lindex $column_x $index]
+        set flip [lindex $flips $index]
+        set ends [lsort -real [list [stub_x $x $flip] [strap_x $x $flip]]]
+        rect metal4 [expr {[lindex $ends 0] - 0.26}] [expr {$core_top + 0.6}] \
+            [expr {[lindex $ends 1] + 0.26}] [expr {$core_top + 1.1}]
+        strip [stub_x $x $flip] [expr {$core_top + 0.6}] [expr {$ring_top_y - $top_edge + 0.1}]
     }
 
     # ========================================================================
-    # Input columns
-    # ========================================================================
-
     # Column taps
+    # ========================================================================
+
+    # Every top-plate tap runs down past both summing buses and takes a via
+    # on its own, so that each tap crosses the other bus once.
+    set tap_end [expr {$lower_bus_y - 0.59}]
+    set tap_xs {}
     for {set index 1} {$index < [llength $pattern] - 1} {incr index} {
-        set x [lindex $column_x $index]
-        switch [lindex $pattern $index] {
-            P { set top_y $inp_bus_y; set bottom_y $ptp_bus_y }
-            N { set top_y $inn_bus_y; set bottom_y $ptn_bus_y }
-            default { continue }
+        set x    [lindex $column_x $index]
+        set flip [lindex $flips $index]
+        set net  [lindex $pattern $index]
+        set top  [expr {$core_bottom - 0.6}]
+        if {$net eq "C"} {
+            set net [expr {$index == 11 ? "P" : "N"}]
+            set top [expr {$cf_row - $top_edge + 0.1}]
         }
-        rect metal4 [expr {$x - 0.99}] [expr {$core_bottom - 0.6}] \
-            [expr {$x - 0.47}] $top_y
-        via4_at [expr {$x - 0.73}] $top_y
-        rect metal4 [expr {$x + 5.41}] [expr {$core_top + 0.6}] \
-            [expr {$x + 5.93}] [expr {$bottom_y + 0.26}]
-        via3_at [expr {$x + 5.67}] $bottom_y
+
+        # inp runs low on the left and high on the right, inn the reverse
+        set lower [expr {($net eq "P") == ($x < $centre_x)}]
+        set bus_y [expr {$lower ? $lower_bus_y : $upper_bus_y}]
+        set tap_x [stub_x $x $flip]
+        strip $tap_x $top $tap_end
+        via4_at $tap_x $bus_y
+        lappend tap_xs $tap_x
+
+        if {[lindex $pattern $index] eq "C"} {
+            continue
+        }
+        set bus_y [expr {$net eq "P" ? $ptp_bus_y : $ptn_bus_y}]
+        strip [strap_x $x $flip] [expr {$core_top + 0.6}] [expr {$bus_y + 0.26}]
+        via3_at [strap_x $x $flip] $bus_y
+        lappend straps($net) [strap_x $x $flip]
     }
 
-    # Summing buses below the array
-    rect metal5 [expr {[lindex $column_x 1] - 1.73}] [expr {$inn_bus_y - 1.0}] \
-        [expr {[lindex $column_x 21] + 0.27}] [expr {$inn_bus_y + 1.0}]
-    rect metal5 [expr {[lindex $column_x 2] - 1.73}] [expr {$inp_bus_y - 1.0}] \
-        [expr {[lindex $column_x 20] + 0.27}] [expr {$inp_bus_y + 1.0}]
+    # ========================================================================
+    # Summing buses
+    # ========================================================================
 
+    # The buses change places at the centre line, so that each runs half its
+    # length beside the core and half beside the ring, and each side of the
+    # array is the mirror image of the other with inp and inn exchanged. inp
+    # jogs on metal5 and inn hops under it on metal4.
+    set bus_left  [expr {[lindex $tap_xs 0] - 1.0}]
+    set bus_right [expr {[lindex $tap_xs end] + 1.0}]
+    rect metal5 $bus_left [expr {$lower_bus_y - 1.0}] \
+        [expr {$centre_x + 0.8}] [expr {$lower_bus_y + 1.0}]
+    rect metal5 [expr {$centre_x - 0.8}] [expr {$lower_bus_y - 1.0}] \
+        [expr {$centre_x + 0.8}] [expr {$upper_bus_y + 1.0}]
+    rect metal5 [expr {$centre_x - 0.8}] [expr {$upper_bus_y - 1.0}] \
+        $bus_right [expr {$upper_bus_y + 1.0}]
+
+    rect metal5 $bus_left [expr {$upper_bus_y - 1.0}] \
+        [expr {$centre_x - $hop + 0.8}] [expr {$upper_bus_y + 1.0}]
+    via4_at [expr {$centre_x - $hop}] $upper_bus_y
+    rect metal4 [expr {$centre_x - $hop - 0.59}] [expr {$upper_bus_y - 0.59}] \
+        [expr {$centre_x + $hop + 0.59}] [expr {$upper_bus_y + 0.59}]
+    rect metal4 [expr {$centre_x + $hop - 0.59}] [expr {$lower_bus_y - 0.59}] \
+        [expr {$centre_x + $hop + 0.59}] [expr {$upper_bus_y + 0.59}]
+    via4_at [expr {$centre_x + $hop}] $lower_bus_y
+    rect metal5 [expr {$centre_x + $hop - 0.8}] [expr {$lower_bus_y - 1.0}] \
+        $bus_right [expr {$lower_bus_y + 1.0}]
+
+    # Drops over the ring to the pads, both from the lower bus
+    set inp_x [expr {$centre_x - 31.02}]
+    set inn_x [expr {$centre_x + 31.02}]
+    foreach x [list $inp_x $inn_x] {
+        rect metal5 [expr {$x - 0.8}] $lower_bus_y [expr {$x + 0.8}] [expr {$pad_y - 0.8}]
+        via4_at $x $pad_y
+    }
+
+    # ========================================================================
     # Driven buses above the array
+    # ========================================================================
+
     rect metal3 [expr {$frame_left - 3.0}] [expr {$ptp_bus_y - 0.5}] \
-        [expr {[lindex $column_x 20] + 6.2}] [expr {$ptp_bus_y + 0.5}]
-    rect metal3 [expr {[lindex $column_x 1] + 5.2}] [expr {$ptn_bus_y - 0.5}] \
+        [expr {[lindex [lsort -real $straps(P)] end] + 0.5}] [expr {$ptp_bus_y + 0.5}]
+    rect metal3 [expr {[lindex [lsort -real $straps(N)] 0] - 0.5}] [expr {$ptn_bus_y - 0.5}] \
         [expr {$frame_right + 3.0}] [expr {$ptn_bus_y + 0.5}]
 
     # ========================================================================
-    # Centre column
+    # Feedback bottom plates
     # ========================================================================
 
-    set row5 [lindex $row_y 5]
-    set row6 [lindex $row_y 6]
-
-    # Centre dummies to the ring
-    rect metal4 [expr {$centre_x - 0.99}] [expr {$core_bottom - 1.1}] \
-        [expr {$centre_x + 5.93}] [expr {$core_bottom - 0.6}]
-    rect metal4 [expr {$centre_x - 0.99}] [expr {$core_bottom - 0.6}] \
-        [expr {$centre_x - 0.47}] [expr {$ring_bottom_y + $top_edge - 0.1}]
-    rect metal4 [expr {$centre_x - 0.99}] [expr {$core_top + 0.6}] \
-        [expr {$centre_x + 5.93}] [expr {$core_top + 1.1}]
-    rect metal4 [expr {$centre_x - 0.99}] [expr {$core_top + 0.6}] \
-        [expr {$centre_x - 0.47}] [expr {$ring_top_y - $top_edge + 0.1}]
-
-    # Negative feedback top plate to the inn bus
-    rect metal4 [expr {$centre_x - $top_half}] [expr {$row5 - 6.395}] \
-        [expr {$centre_x - $top_half + 1.18}] [expr {$row5 - $top_edge + 0.1}]
-    via4_at [expr {$centre_x - $top_half + 0.59}] [expr {$row5 - 5.805}]
-    rect metal5 [expr {$centre_x - 5.745}] [expr {$row5 - 5.095}] \
-        [expr {$centre_x - 4.145}] $inn_bus_y
-
-    # Negative feedback bottom plate to the out pad
-    set out_x [expr {$centre_x + 7.83}]
-    rect metal3 [expr {$centre_x + 5.8}] [expr {$row5 - 1.0}] \
-        [expr {$out_x + 0.5}] [expr {$row5 + 1.0}]
-    rect metal3 [expr {$out_x - 0.5}] [expr {$row5 + 1.0}] \
-        [expr {$out_x + 0.5}] $pad_y
-
-    # Positive feedback top plate to the next inp column
-    rect metal4 [expr {$centre_x + 5.4}] [expr {$row6 - 1.0}] \
-        [expr {[lindex $column_x 12] - 5.4}] [expr {$row6 + 1.0}]
-
-    # Positive feedback bottom plate to the vmid pad
-    set vmid_x [expr {$centre_x - 7.83}]
-    rect metal3 [expr {$vmid_x - 0.5}] [expr {$row6 - 1.0}] \
-        [expr {$centre_x - 5.8}] [expr {$row6 + 1.0}]
-    rect metal3 [expr {$vmid_x - 0.5}] [expr {$row6 + 1.0}] \
-        [expr {$vmid_x + 0.5}] $pad_y
-
-    # ========================================================================
-    # Bottom pads
-    # ========================================================================
-
-    # inp over the ring
-    set inp_x [expr {[lindex $column_x 9] - 2.5}]
-    rect metal5 [expr {$inp_x - 0.8}] $inp_bus_y \
-        [expr {$inp_x + 0.8}] [expr {$pad_y - 0.8}]
-    via4_at $inp_x $pad_y
-
-    # inn under the inp bus, then over the ring
-    set inn_x [expr {[lindex $column_x 13] + 2.5}]
-    set inn_jog_y [expr {$core_bottom - 10.4}]
-    via4_at $inn_x $inn_bus_y
-    rect metal4 [expr {$inn_x - 0.3}] $inn_bus_y [expr {$inn_x + 0.3}] $inn_jog_y
-    via4_at $inn_x $inn_jog_y
-    rect metal5 [expr {$inn_x - 0.8}] [expr {$inn_jog_y + 0.71}] \
-        [expr {$inn_x + 0.8}] [expr {$pad_y - 0.8}]
-    via4_at $inn_x $pad_y
+    # vmid and out rise between the centre columns and their input
+    # neighbours and join the plates of the feedback units from the side.
+    # The lines are narrow, because each passes under both summing buses and
+    # out's crossing of inp is positive feedback.
+    set vmid_x [expr {[lindex $column_x 11] - $line_pitch / 2.0}]
+    set out_x  [expr {[lindex $column_x 12] + $line_pitch / 2.0}]
+    foreach x [list $vmid_x $out_x] index {11 12} {
+        set plate_x [expr {[lindex $column_x $index] + ($x < $centre_x ? -1 : 1) * ($plate_half - 0.13)}]
+        rect metal3 [expr {$x - 0.2}] $pad_y [expr {$x + 0.2}] [expr {$cf_row + 1.0}]
+        rect metal3 [expr {$x - 0.2}] [expr {$cf_row - 1.0}] $plate_x [expr {$cf_row + 1.0}]
+    }
 
     # ========================================================================
     # Ports
@@ -284,6 +327,7 @@ proc caparray::draw {} {
         label $name c $layer
         port make $number
         incr number
+        set pads($name) [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
     }
 
     select clear
