@@ -220,8 +220,8 @@ proc ota::draw {} {
     set y_tail_lower  100.1
     set y_tail_upper  110.6
     set y_pair        131.8
-    set y_inn         146.4
-    set y_inp         147.6
+    set y_gate_low    146.4
+    set y_gate_high   147.6
 
     # metal3 columns
     set x_vss          66.5
@@ -239,22 +239,24 @@ proc ota::draw {} {
     # Even strips are sources, odd strips drains, so each unit's drain is inner.
     ota::fet xin pfet_01v8_lvt 0 $y_pair 25 1.4 60 viagb 100 viagt 0
 
+    # inp takes the lower gate bus left of the centre line and the upper one
+    # right of it, inn the reverse, so that each bus runs half its length
+    # next to the pair's well and each half mirrors the other with inp and
+    # inn exchanged. Every riser climbs past both buses, so each crosses the
+    # other input's bus once.
     set strips_cs {1 59}
     set strips_p {}
     set strips_n {}
     for {set k 0} {$k <= 60} {incr k 2} {lappend strips_cs $k}
     for {set unit 0} {$unit < 28} {incr unit} {
         set k [expr {3 + 2 * $unit}]
-        if {[lsearch {0 3} [expr {$unit % 4}]] >= 0} {
-            lappend strips_p $k
-            set bus $y_inp
-        } else {
-            lappend strips_n $k
-            set bus $y_inn
-        }
-        ota::gate_bar xin top [expr {$k - 1}] $k
         set x [ota::strip_x xin $k]
-        ota::rect metal1 [expr {$x - 0.16}] [ota::contact_y xin top] [expr {$x + 0.16}] $bus
+        set positive [expr {[lsearch {0 3} [expr {$unit % 4}]] >= 0}]
+        lappend [expr {$positive ? "strips_p" : "strips_n"}] $k
+        set bus [expr {$positive == ($x < 0) ? $y_gate_low : $y_gate_high}]
+        ota::gate_bar xin top [expr {$k - 1}] $k
+        ota::rect metal1 [expr {$x - 0.16}] [ota::contact_y xin top] \
+            [expr {$x + 0.16}] [expr {$y_gate_high + 0.16}]
         ota::via1 $x $bus
     }
 
@@ -272,9 +274,19 @@ proc ota::draw {} {
             [expr {$x + $inward * 0.3}] [expr {[ota::contact_y xin top] + 0.115}]
     }
 
-    # gate buses
-    ota::hwire metal2 [ota::strip_x xin 3] [ota::strip_x xin 57] $y_inp 0.6
-    ota::hwire metal2 [ota::strip_x xin 3] [ota::strip_x xin 57] $y_inn 0.6
+    # gate buses, crossing at the centre line: inp jogs on metal2 and inn
+    # hops over it on metal3 between the two risers next to the line
+    set x_end [ota::strip_x xin 57]
+    set x_hop [ota::strip_x xin 31]
+    ota::hwire metal2 -$x_end 0 $y_gate_low 0.6
+    ota::vwire metal2 0 $y_gate_low $y_gate_high 0.6
+    ota::hwire metal2 0 $x_end $y_gate_high 0.6
+    ota::hwire metal2 -$x_end -$x_hop $y_gate_high 0.6
+    ota::via2 -$x_hop $y_gate_high
+    ota::hwire metal3 -$x_hop $x_hop $y_gate_high 0.4
+    ota::vwire metal3 $x_hop $y_gate_low $y_gate_high 0.4
+    ota::via2 $x_hop $y_gate_low
+    ota::hwire metal2 $x_hop $x_end $y_gate_low 0.6
 
     # source and drain bars
     ota::strap xin $strips_cs [expr {$y_pair + 6}] 1.0
@@ -331,7 +343,10 @@ proc ota::draw {} {
     }
 
     # cs to the tail drains and the pair's sources and well
-    foreach x {-28 -12 12 28} {
+    # Each riser of cs runs over a source strip between an inp and an inn
+    # unit, because over one unit's gates it couples to that input alone.
+    foreach k {12 20 40 48} {
+        set x [ota::strip_x xin $k]
         ota::vwire metal3 $x [expr {$y_tail_lower + 2}] [expr {$y_pair + 6}] 0.8
         ota::via2 $x [expr {$y_tail_lower + 2}]
         ota::via2 $x [expr {$y_tail_upper + 2}]
@@ -564,10 +579,10 @@ proc ota::draw {} {
     ota::rect metal2 $x_left 0 $x_right 2
     ota::rect metal2 $x_left 3 $x_right 5
 
-    ota::rect metal3 -21 [expr {$y_inp - 0.3}] -19 $y_top
-    ota::via2 -20 $y_inp
-    ota::rect metal3 19 [expr {$y_inn - 0.3}] 21 $y_top
-    ota::via2 20 $y_inn
+    ota::rect metal3 -21 [expr {$y_gate_low - 0.3}] -19 $y_top
+    ota::via2 -20 $y_gate_low
+    ota::rect metal3 19 [expr {$y_gate_low - 0.3}] 21 $y_top
+    ota::via2 20 $y_gate_low
 
     foreach {port layer x1 y1 x2 y2} [list \
             vdd metal2 $x_left 0 $x_right 2 \
