@@ -325,15 +325,20 @@ def post_core(folder):
     array_map = dict(zip(["ptp", "ptn", "inp", "inn", "out", "vmid", "vss"], array_ports))
     ota_map = dict(zip(["vdd", "vss", "inp", "inn", "out", "ib"], ota_ports))
 
-    inner = sorted({net.lower() for line in ota for net in element_nets(line)} - set(ota_map))
-    quiet = QUIET_PORTS + [f"{ota_name}_{net}" for net in inner]
+    # The pair's common source follows the inputs' common mode, so its
+    # coupling converts none and it is left out with the moving nets.
+    pair_sources = {net.lower() for line in ota for net in element_nets(line)[2:4]
+                    if element_nets(line)[1].lower() in ("inp", "inn")}
+    inner = {net.lower() for line in ota for net in element_nets(line)} - set(ota_map)
+    quiet = QUIET_PORTS + [f"{ota_name}_{net}" for net in sorted(inner - pair_sources)]
     missing = [net for net in quiet if net not in nets]
     if missing:
         raise PostError(f"the extracted core lacks {', '.join(missing)}")
 
     # The pseudo-resistors' own nodes sit between a summing node and its far
-    # end, and the outer plates carry the electrodes, so both stay out.
+    # end, and the outer plates carry the electrodes, so they stay out too.
     moving = {"inp", "inn", array_map["ptp"], array_map["ptn"]}
+    moving.update(f"{ota_name}_{net}" for net in pair_sources)
     for pins in instance_nets(amp, "comtap_pseudores").values():
         moving.update(pins[2:])
     extra = sorted({net for key in couplings for net in key

@@ -277,12 +277,12 @@ def test_core_balance_per_net_and_sum(tmp_path):
     assert completed.returncode == 0, completed.stderr
     for line in ["balance_vss_ff = 0.300", "balance_vmid_ff = 0.100",
                  "balance_out_ff = -0.400", "balance_xota_fp_ff = 40.000",
-                 "balance_xota_fn_ff = -40.200", "balance_xota_cs_ff = -0.050",
-                 "balance_s56p_ff = 0.000", "balance_sum_ff = -0.250",
+                 "balance_xota_fn_ff = -40.200", "balance_s56p_ff = 0.000",
+                 "balance_sum_ff = -0.200",
                  "out_inn_ff = 10.287", "out_inn_extra_ff = 0.800", "out_inp_ff = 0.400"]:
         assert line in completed.stdout
-    assert "ptp" not in completed.stdout
-    assert "prp_well_a" not in completed.stdout
+    for net in ["ptp", "prp_well_a", "xota_cs"]:
+        assert net not in completed.stdout
 
 
 def test_core_balance_counts_unnamed_nets(tmp_path):
@@ -291,7 +291,7 @@ def test_core_balance_counts_unnamed_nets(tmp_path):
     completed = run_post("core", tmp_path)
     assert completed.returncode == 0, completed.stderr
     assert "balance_net_1_2_ff = 0.125" in completed.stdout
-    assert "balance_sum_ff = -0.125" in completed.stdout
+    assert "balance_sum_ff = -0.075" in completed.stdout
 
 
 @pytest.mark.parametrize("net", ["xota_vbnc", "s56n"])
