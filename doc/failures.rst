@@ -396,3 +396,59 @@ netlist.
 instead of mode 11, with S5 and S6 open in both. Sample 1 reads the same
 offset either way to 4 nV. At tt, samples 14, 21, 23, 24 and 26, which had
 failed in one of the two trials, converge, as do samples 5, 9 and 17.
+
+25. Common-mode rejection of the drawn core
+-------------------------------------------
+
+**Failure.** With balanced leads and no mismatch, ``cmrr_layout`` read
+75.7 dB at tt, 76.7 dB at ss_cold and 74.9 dB at ff_hot on the extracted
+core, against 105 dB for the schematic. The core bench summed inp's
+extracted capacitance less inn's over the nets without common mode to
+-3.69 fF, of which -4.11 fF was to vss, and out coupled 0.72 fF to inp.
+
+**Cause.** The halves of the core were not mirror images. In the array the
+negative feedback unit's top plate dropped 50 um on metal5 over the centre
+dummies, while the positive unit joined the next inp column. No column right
+of the centre was flipped, so inn's end column faced the vss strap of the
+dummy column. The inn bus ran nearer the core, longer and with a jog. In the
+OTA the inn gate bus ran next to the pair's well and the inp bus over the
+substrate, which gave inp 4.4 fF more to vss in the OTA alone, and the four
+cs risers of the tail ran over the gates of inn units. The review put the
+fault on the bus coupling to ptp and ptn (failure 17), but inp and inn
+carry 984.25 fF each to those two nets.
+
+**Fix.** The right half of the array is the mirror image of the left. Like
+columns stand in pairs, top plate to top plate, so that no top plate faces
+a dummy or a line. The feedback units sit in the lowest row of two centre
+columns, each with a tap as short as any column's. The summing buses and
+the pair's gate buses change places at the centre line, every tap and
+riser crosses the other input's bus once, and the cs risers run over
+source strips between an inp and an inn unit. vmid carries the mirror image
+of out's line to the OTA across inp. The sum reads +0.079 fF, vss +0.004,
+vmid +0.344 and out -0.346 fF, and out couples 0.297 fF to inp. On the
+extracted core CMRR reads 101.2 dB at tt, 104.6 dB at ss_cold and 96.7 dB
+at ff_hot, and 90.9 dB in the worst of 30 samples at tt. A fn bar drawn on
+over the end units, to match the fp bar, moved the sum to +0.207 fF and was
+taken out again.
+
+The pair's common source is left out of the sum, because it follows the
+common mode. In the cmrr_layout deck at tt, 2 fF added from inp to cs moved
+CMRR by 1.3 dB, and 2 fF from inp to vss by 21 dB. The ABBA order puts inp
+units beside the dummies at both ends of the pair, which leaves inp 0.25 fF
+more to cs.
+
+26. Floating dummies of the centre columns
+------------------------------------------
+
+**Failure.** The first extraction of the mirrored array failed LVS with one
+MIM device too many, its top plate on vss and its bottom plate open, and
+Magic and KLayout then found four metal4 strips under 0.3 um at the ends of
+the dummy columns.
+
+**Cause.** The bars that tie each dummy column's top plates to its bottom
+plates ended at the centre of the strap, not at its edge. On a flipped
+column the bar missed the strap altogether, and on the end columns it left
+a strip 0.26 um wide.
+
+**Fix.** Each bar spans both strips to their outer edges, whichever side of
+the column the strap is on.

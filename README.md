@@ -98,28 +98,34 @@ an LVS match.
 
 The loop-gain benches break the loop inside the core, so they wire the
 amplifier from its schematic cells, and CMRR is judged on the schematic as
-the specification states. The limits of mains rejection, the tester's gain,
-stack margin, recovery, the pseudo-resistor, the filter corner, the
-coupling from out to inn and the release at a signal peak are the
-project's own. The others are the specification's. The release at a signal
-peak is not met: restore stores the input present when rst_n rises, and the
-soft release that removes it is later work. That row and one corner
-crossing outside the sign-off corners (Corner crossings, section 5) stand in
-`signoff/pending`. The CI run planted the two circuit faults, the logic
-fault and the layout fault of `tests/faults` in copies of the project, and
-signoff caught each of them.
+the specification states. The project's row `cmrr_layout` holds the
+extracted core to at least 85 dB over the same 30 samples. The limits of
+mains rejection, the tester's gain, stack margin, recovery, the
+pseudo-resistor, the filter corner, the coupling from out to inn, the
+balance of inp and inn, CMRR of the extracted core and the release at a
+signal peak are the project's own. The others are the specification's. The
+release at a signal peak is not met: restore stores the input present when
+rst_n rises, and the soft release that removes it is later work. That row
+and one corner crossing outside the sign-off corners (Corner crossings,
+section 5) stand in `signoff/pending`. The CI run planted the two circuit
+faults, the logic fault and the layout fault of `tests/faults` in copies of
+the project, and signoff caught each of them.
 
 ## 3. Layout
 
 The core is drawn by `layout/comtap_amp.tcl` in Magic from the kit's device
 generators, as the picture below shows. The capacitor array of 202 units lies
 above the OTA in common centroid, with whole columns of each side placed
-mirror-symmetrically about the centre column, the two feedback units at the
-centre and a ring of dummy units on vss. Every top plate is on inp or inn.
-The OTA's input pair is one interdigitated row of 56 fingers in two-finger
-units with dummies at both ends, in a well of its own on the common source.
-S5 and S6 and the two pseudo-resistors sit between array and OTA as mirrored
-pairs. The core measures 313 x 341 um (0.107 mm2) and passes Magic's full
+mirror-symmetrically about the centre line and a ring of dummy units on vss.
+The two feedback units sit in the lowest row of the two centre columns,
+positive on the left and negative on the right, under dummies. Every top
+plate is on inp or inn. The OTA's input pair is one interdigitated row of 56
+fingers in two-finger units with dummies at both ends, in a well of its own
+on the common source. The summing buses under the array and the pair's gate
+buses change places at the centre line, so that each half of the core is
+the mirror image of the other with inp and inn exchanged. S5 and S6 and the
+two pseudo-resistors sit between array and OTA as mirrored pairs. The core
+measures 326 x 341 um (0.111 mm2) and passes Magic's full
 rules, the kit's KLayout deck and LVS, as `signoff run signoff/comtap_core.toml`
 checks.
 
