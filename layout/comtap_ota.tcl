@@ -419,11 +419,20 @@ proc ota::draw {} {
     # Sink and cascode bias replicas
     # ========================================================================
 
-    ota::fet xrep nfet_01v8 -40 $y_rep 4 20 3 viagt 100 viagb 0
-    ota::fet xdn  nfet_01v8  38.855 $y_rep 0.42 10 5 viagt 100 viagb 0
-    foreach m {xrep xdn} {ota::gate_bar $m top}
+    # The cascode bias leg fills the free space right of the centre line. The
+    # replica sink mirrors the vbn replica, and the resistor and cascode
+    # replica sit in the row of the PMOS load. xsrep is placed 0.2 um low so
+    # that its gate contacts line up with those of xrep.
+    set y_srep [expr {$y_rep - 0.2}]
+    set y_crep 30.0
+    ota::fet xrep   nfet_01v8 -40 $y_rep  4    20 3 viagt 100 viagb 0
+    ota::fet xsrep  nfet_01v8  40 $y_srep 4.4  20 3 viagt 100 viagb 0
+    ota::fet xcrep  nfet_01v8  58 $y_crep 0.42 10 1 viagt 0   viagb 100
+    ota::res xrsrep 33 $y_load 20 22 viagt 100 viagb 100
+    foreach m {xrep xsrep xcrep} {ota::gate_bar $m top}
     ota::diode xrep 0 top
-    ota::diode xdn 0 top
+    ota::diode xcrep 0 top
+    ota::chain xrsrep top
 
     # vbn from xb1 to the replica and the sink gates
     ota::stack [ota::strip_x xb1 0] $y_tail_lower
@@ -434,22 +443,46 @@ proc ota::draw {} {
     ota::via1 [ota::strip_x xrep 0] $y_rep
     ota::hwire metal2 $x_vbn [ota::strip_x xrep 0] $y_rep 0.5
 
-    # vbnc from xb2 to the replica and the cascode gates
+    # vbn on to the replica sink
+    set y [ota::contact_y xrep top]
+    ota::via1 [ota::gate_x xrep 2] $y
+    ota::via1 [ota::gate_x xsrep 0] $y
+    ota::hwire metal2 [ota::gate_x xrep 2] [ota::gate_x xsrep 0] $y 0.4
+
+    # vbnc from xb2 to the cascode replica and the cascode gates
     set x [ota::strip_x xb2 1]
+    set x_gate [ota::gate_x xcrep 0]
     ota::stack $x $y_tail_lower
     ota::vwire metal3 $x $y_vbnc $y_tail_lower 0.6
     ota::via2 $x $y_vbnc
-    ota::hwire metal2 $x [ota::strip_x xdn 0] $y_vbnc 0.5
-    ota::via1 [ota::strip_x xdn 0] $y_rep
-    ota::vwire metal2 [ota::strip_x xdn 0] $y_rep $y_vbnc 0.4
+    ota::hwire metal2 $x $x_gate $y_vbnc 0.5
+    ota::via1 $x_gate [ota::contact_y xcrep top]
+    ota::vwire metal2 $x_gate [ota::contact_y xcrep top] $y_vbnc 0.4
 
-    # replica rings and the source of xdn5 to vss
+    # cr from the cascode replica to the drain end of the replica sink
+    set x [ota::strip_x xcrep 1]
+    set x_drain [ota::strip_x xsrep 3]
+    ota::via1 $x $y_crep
+    ota::hwire metal2 $x $x_drain $y_crep 0.4
+    ota::vwire metal2 $x_drain $y_crep [expr {$y_srep - 1}] 0.4
+    ota::via1 $x_drain [expr {$y_srep - 1}]
+
+    # sr3 from the source end of the replica sink to its resistor
+    set x [ota::strip_x xsrep 0]
+    set y [ota::head_y xrsrep top]
+    ota::via1 $x [expr {$y_srep - 1}]
+    ota::vwire metal2 $x $y [expr {$y_srep - 1}] 0.4
+    ota::hwire metal2 $x [ota::piece_x xrsrep 0] $y 0.4
+    ota::via1 [ota::piece_x xrsrep 0] $y
+    ota::vwire metal1 [ota::piece_x xrsrep 21] $y [ota::ring_y xrsrep top] 0.25
+
+    # replica rings to vss
     ota::stack -$x_vss [ota::ring_y xrep top]
-    ota::hwire metal1 [ota::strip_x xdn 5] $x_vss $y_rep 0.3
-    set y_ring [ota::ring_y xdn top]
-    ota::hwire metal1 [expr {[ota::get xdn cx] + [ota::ring_x xdn] - 0.3}] $x_vss $y_ring 0.23
-    ota::vwire metal1 $x_vss $y_rep $y_ring 0.3
-    ota::stack $x_vss $y_rep
+    ota::stack $x_vss [ota::ring_y xsrep top]
+    foreach {x m} [list 33 xrsrep [ota::get xcrep cx] xcrep] {
+        ota::vwire metal1 $x $y_vss [ota::ring_y $m bot] 0.5
+        ota::via1 $x $y_vss
+    }
 
     # ========================================================================
     # PMOS cascodes, mirror and resistors

@@ -54,16 +54,20 @@ xrp2   rp1    vbn    rp2    vss    sky130_fd_pr__nfet_01v8     w=4    l=20  ad=1
 xrp3   rp2    vbn    rp3    vss    sky130_fd_pr__nfet_01v8     w=4    l=20  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xrrp   rp3    vss    vss           sky130_fd_pr__res_high_po   w=0.35 l=440                                           $ 11 x the sink resistor
 
-* NMOS cascode bias, about 0.45 V on the folding nodes
-* Five 10 um pieces rather than fewer long ones, because the ss model card for
-* W=0.42, L=20 stops the run on a negative pclm. The fifth piece lifts the
-* folding nodes by some 50 mV, which the top sink devices need at ff and 70 C
-* with high resistors and at 1.62 V.
+* NMOS cascode bias, a replica sink under a replica cascode
+* The replica sink is 10 % wider than its share of the current, so it sits
+* just below saturation at a level that vbn sets. At the matched width its
+* drain would float along its flat output curve. The cascode replica runs in
+* strong inversion, and its gate drive over that of xcnp puts the folding
+* nodes about 0.18 V above the replica's drain at tt. Both halves track the
+* sinks, which keep 120 to 165 mV above saturation at every corner and at
+* every crossing. xcrep stays at L = 10, because the ss model card for
+* W=0.42, L=20 stops the run on a negative pclm.
 xb2    vbnc   ib     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=8   ad=2.32   as=2.32   pd=16.58  ps=16.58   $ 0.25 uA
-xdn1   vbnc   vbnc   dn1    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xdn2   dn1    vbnc   dn2    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xdn3   dn2    vbnc   dn3    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xdn4   dn3    vbnc   dn4    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xdn5   dn4    vbnc   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xcrep  vbnc   vbnc   cr     vss    sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ W/L of 1/24, sets the sink margin
+xsrep1 cr     vbn    sr1    vss    sky130_fd_pr__nfet_01v8     w=4.4  l=20  ad=1.276  as=1.276  pd=9.38   ps=9.38    $ 1.1 x the vbn replica at its current
+xsrep2 sr1    vbn    sr2    vss    sky130_fd_pr__nfet_01v8     w=4.4  l=20  ad=1.276  as=1.276  pd=9.38   ps=9.38
+xsrep3 sr2    vbn    sr3    vss    sky130_fd_pr__nfet_01v8     w=4.4  l=20  ad=1.276  as=1.276  pd=9.38   ps=9.38
+xrsrep sr3    vss    vss           sky130_fd_pr__res_high_po   w=0.35 l=440                                           $ 22 pieces of the sinks' unit, the vbn replica's drop
 
 .ends comtap_ota
