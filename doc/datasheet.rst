@@ -177,10 +177,6 @@ The other figures not covered are the following.
 * THD is specified and gated at tt only. At ff_hot the ``thd`` bench reads
   -51.82 dB on the extracted core (``signoff sim signoff/comtap.toml thd
   --corner ff_hot`` on commit e666ae0), and its cause has not been traced.
-* At 1.62 V and 70 C with ss devices and low resistors, a crossing outside
-  the sign-off corners, one NMOS cascode of the OTA keeps 75.3 mV above
-  saturation on the extracted core against the project's 100 mV
-  (``make crossings`` on commit db487f9, Corner crossings, section 5).
 * The top of the electrode range lies 0.15 V below vdd at ff_hot, where the
   open switches S2 to S4 begin to conduct (table of section 4).
 * An overload of about 0.5 ms near the upper rail at 70 C leaves out about

@@ -290,8 +290,18 @@ point. The drawn resistor pieces read 4 to 5 % above the schematic devices,
 which lowers the drain of xcnp by 38 mV. A smaller self-bias resistor would
 move that margin to the mirror device xmpp, which keeps 114.0 mV there.
 
-**Fix.** None yet. The case stands in ``signoff/pending`` as
-``crossing_cascode_margin``.
+**Fix.** The five diodes gave way to a replica of the sink under a replica
+of the cascode. Three 4.4 um by 20 um devices at vbn on their own 22 pieces
+of the sinks' resistor unit carry the 0.25 uA of xb2, so the drain of the
+replica sink follows the sinks' own stack voltage, and a 0.42 um by 10 um
+diode above it sets the folding nodes about 0.18 V higher at tt. The replica
+sink is 10 % wider than its share of the current, because at the matched
+width its drain has no defined level, and 4.0 um gave 208 mV against 129 mV
+at 4.4 um at tt on the schematic. On the extracted core, xcnp keeps
+160.8 mV at the case, and the top sink devices keep 120.0 to 163.3 mV over
+the sign-off corners, the crossings and 1.62 V and 70 C on every process
+(``signoff sim`` of ``headroom`` at each corner, commit 039813d). The PMOS
+devices did not move.
 
 19. Distortion at ff_hot
 ------------------------
@@ -396,3 +406,23 @@ netlist.
 instead of mode 11, with S5 and S6 open in both. Sample 1 reads the same
 offset either way to 4 nV. At tt, samples 14, 21, 23, 24 and 26, which had
 failed in one of the two trials, converge, as do samples 5, 9 and 17.
+
+25. Start-up time read against the bias's own final current
+------------------------------------------------------------
+
+**Failure.** ``startup`` counted t_us until ib_ota stayed within 5 % of its
+own last sample. A bias stuck in its zero state settles at once to its
+leakage, so t_us read 0 and the locked row passed. With the injector's gate
+tied to vss the bias still started, on leakage alone, in 54 us after the
+fast ramp at tt and in 427 and 412 us at ss_cold.
+
+**Cause.** The reference of the measurement came from the run it judged.
+
+**Fix.** A third copy of the bias on the steady supply gives the running
+value of each output from an operating point with a nodeset in the running
+state, and the deck prints no figure if that copy's ib_ota is below 0.1 uA.
+t_us now counts until ib_ota stays within 5 % of the running value, up to
+the end of the run if it never does, and the project row
+``startup_current`` holds every output's current after each ramp within
+10 % of its running value. The planted fault ``bias_injector_off`` wires the
+injector's gate to vss, and ``startup`` reads 427.2 us at ss_cold under it.

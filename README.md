@@ -103,11 +103,11 @@ stack margin, recovery, the pseudo-resistor, the filter corner, the
 coupling from out to inn and the release at a signal peak are the
 project's own. The others are the specification's. The release at a signal
 peak is not met: restore stores the input present when rst_n rises, and the
-soft release that removes it is later work. That row and one corner
-crossing outside the sign-off corners (Corner crossings, section 5) stand in
-`signoff/pending`. The CI run planted the two circuit faults, the logic
-fault and the layout fault of `tests/faults` in copies of the project, and
-signoff caught each of them.
+soft release that removes it is later work. That row stands in
+`signoff/pending`. The CI run planted the two circuit faults of that
+commit, the logic fault and the layout fault of `tests/faults` in copies of
+the project, and signoff caught each of them. The fault
+`bias_injector_off` was added later and has not yet been through CI.
 
 ## 3. Layout
 
