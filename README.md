@@ -106,8 +106,7 @@ balance of inp and inn, CMRR of the extracted core and the release at a
 signal peak are the project's own. The others are the specification's. The
 release at a signal peak is not met: restore stores the input present when
 rst_n rises, and the soft release that removes it is later work. That row
-and one corner crossing outside the sign-off corners (Corner crossings,
-section 5) stand in `signoff/pending`. The CI run planted the two circuit
+stands in `signoff/pending`. The CI run planted the two circuit
 faults, the logic fault and the layout fault of `tests/faults` in copies of
 the project, and signoff caught each of them.
 
