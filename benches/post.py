@@ -132,15 +132,96 @@ def post_function(folder):
     print(f"cm_rejection_db = {20 * math.log10(gain * common_in / common_out):.2f}")
 
 
+def harmonics_with_drift(time, signal, frequency, orders, start, stop):
+    """Tone amplitudes and the slope of a straight line, fitted together.
+
+    The high-pass still settles in the window, from the step at the start of
+    the sine and at 70 C from the pseudo-resistors' inner nodes, and a drift
+    that is not fitted leaks into every harmonic bin. The fit takes the mean,
+    a linear drift and the sine and cosine of each order over whole periods of
+    a uniform resampling.
+    """
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise PostError(f"window holds {periods:.3f} periods of {frequency} Hz")
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise PostError("window lies outside the simulated time")
+    points = 4096 * int(round(periods))
+    grid = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(grid, time, signal)
+    phase = 2 * math.pi * frequency * (grid - start)
+    columns = [np.ones(points), grid - (start + stop) / 2]
+    for order in orders:
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    solution = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)[0]
+    amplitudes = [math.hypot(solution[2 + 2 * index], solution[3 + 2 * index])
+                  for index in range(len(orders))]
+    return amplitudes, solution[1]
+
+
 def post_thd(folder):
     table = read_table(folder / "thd.dat")
-    time = table["time"]
     start, stop = 0.010, 0.050
-    out = table["v(out)"]
-    fundamental = tone(time, out, 100, start, stop)
-    harmonics = [tone(time, out, 100 * order, start, stop) for order in range(2, 8)]
-    distortion = math.sqrt(sum(value ** 2 for value in harmonics))
-    print(f"thd_db = {20 * math.log10(distortion / fundamental):.2f}")
+    amplitudes, drift = harmonics_with_drift(table["time"], table["v(out)"], 100,
+                                             range(1, 8), start, stop)
+    distortion = math.sqrt(sum(value ** 2 for value in amplitudes[1:]))
+    print(f"drift_v_per_s = {drift:.4f}")
+    print(f"thd_db = {20 * math.log10(distortion / amplitudes[0]):.2f}")
+
+
+def junction_thermal_voltage(low_v, high_v, low_a, high_a):
+    """nVt of I = Is (exp(V / nVt) - 1) through two forward points."""
+    if not 0 < low_v < high_v or not 0 < low_a < high_a:
+        raise PostError("test junction points are not two rising forward biases")
+    ratio = high_a / low_a
+
+    def excess(nvt):
+        return math.expm1(high_v / nvt) / math.expm1(low_v / nvt) - ratio
+
+    lower, upper = 0.005, 0.2
+    if excess(lower) < 0 or excess(upper) > 0:
+        raise PostError(f"test junction ratio {ratio:.4g} lies outside nVt 5 to 200 mV")
+    for _ in range(100):
+        middle = (lower + upper) / 2
+        if excess(middle) > 0:
+            lower = middle
+        else:
+            upper = middle
+    return (lower + upper) / 2
+
+
+def rectified_offset(amplitude, nvt):
+    """Rise of a junction's DC bias that passes its mean current under a sine.
+
+    nVt ln I0(a / nVt), written with the scaled Bessel function so that large
+    amplitudes do not overflow.
+    """
+    ratio = amplitude / nvt
+    return nvt * (ratio + math.log(float(np.i0(ratio) * math.exp(-ratio))))
+
+
+def chain_offset(amplitudes, nvt):
+    """Shift of the b end against the a end of one pseudo-resistor.
+
+    Junctions in order a to well_a, middle to well_a, middle to well_b and
+    b to well_b, each named by its p+ side first.
+    """
+    first, second, third, fourth = (rectified_offset(value, nvt) for value in amplitudes)
+    return first - second + third - fourth
+
+
+def post_shift(folder):
+    log = read_log(folder)
+    nvt = junction_thermal_voltage(*(figure(log, name) for name in (
+        "junction_low_v", "junction_high_v", "junction_low_a", "junction_high_a")))
+    negative = [figure(log, f"n{index}_mv") * 1e-3 for index in range(1, 5)]
+    positive = [figure(log, f"p{index}_mv") * 1e-3 for index in range(1, 5)]
+
+    # out follows inp at DC, and the feedback element adds its own offset
+    shift = chain_offset(negative, nvt) - chain_offset(positive, nvt)
+    print(f"junction_nvt_mv = {nvt * 1e3:.3f}")
+    print(f"signed_shift_mv = {shift * 1e3:.3f}")
+    print(f"shift_mv = {abs(shift) * 1e3:.3f}")
 
 
 def post_noise(folder):
@@ -282,7 +363,7 @@ def post_core(folder):
 
 
 POSTS = {"offset": post_offset, "core": post_core, "gain": post_gain, "function": post_function,
-         "thd": post_thd, "noise": post_noise, "headroom": post_headroom}
+         "thd": post_thd, "noise": post_noise, "headroom": post_headroom, "shift": post_shift}
 
 
 def main(argv):

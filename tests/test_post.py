@@ -68,6 +68,58 @@ def test_thd_of_one_percent_second_harmonic(tmp_path):
     assert "thd_db = -40.00" in completed.stdout
 
 
+def test_thd_with_drift_fitted_out(tmp_path):
+    time = np.linspace(0, 0.05, 50001)
+    out = 0.9 - 0.25 * time + 0.25 * np.sin(2 * math.pi * 100 * time) \
+        + 0.000025 * np.sin(2 * math.pi * 300 * time)
+    write_table(tmp_path / "thd.dat", {"time": time, "v(out)": out})
+    completed = run_post("thd", tmp_path)
+    assert completed.returncode == 0, completed.stderr
+    assert "thd_db = -80.00" in completed.stdout
+    assert "drift_v_per_s = -0.2500" in completed.stdout
+
+
+def shift_log(amplitudes_mv, nvt=0.03):
+    """run.log of the shift bench, negative side at these amplitudes, positive at rest."""
+    low, high = 0.02, 0.06
+    lines = [f"junction_low_v = {low}", f"junction_high_v = {high}",
+             f"junction_low_a = {math.expm1(low / nvt) * 1e-15}",
+             f"junction_high_a = {math.expm1(high / nvt) * 1e-15}"]
+    lines += [f"n{index}_mv = {value}" for index, value in enumerate(amplitudes_mv, 1)]
+    lines += [f"p{index}_mv = 0" for index in range(1, 5)]
+    return "\n".join(lines) + "\n"
+
+
+def test_junction_thermal_voltage_from_two_points():
+    nvt = post.junction_thermal_voltage(0.02, 0.06, math.expm1(0.02 / 0.0317),
+                                        math.expm1(0.06 / 0.0317))
+    assert nvt == pytest.approx(0.0317, rel=1e-6)
+
+
+def test_rectified_offset_small_and_large():
+    # a^2 / (4 nVt) for a small sine, a less nVt ln sqrt(2 pi a / nVt) for a large one
+    assert post.rectified_offset(0.003, 0.03) == pytest.approx(0.003 ** 2 / 0.12, rel=0.01)
+    assert post.rectified_offset(3.0, 0.03) == pytest.approx(
+        3.0 - 0.03 * math.log(math.sqrt(2 * math.pi * 100)), rel=1e-4)
+
+
+@pytest.mark.parametrize("amplitudes, shift", [
+    ((0, 0, 125, 125), 0.0),
+    ((0, 0, 0, 250), None),
+])
+def test_shift_of_a_chain(tmp_path, amplitudes, shift):
+    (tmp_path / "run.log").write_text(shift_log(amplitudes))
+    completed = run_post("shift", tmp_path)
+    assert completed.returncode == 0, completed.stderr
+    expected = shift if shift is not None else post.rectified_offset(0.25, 0.03) * 1e3
+    assert f"shift_mv = {expected:.3f}" in completed.stdout
+
+
+def test_shift_without_junction_points_fails(tmp_path):
+    (tmp_path / "run.log").write_text("n1_mv = 1\n")
+    assert run_post("shift", tmp_path).returncode == 1
+
+
 def test_function_gain_and_mains_rejection(tmp_path):
     time = np.linspace(0, 0.13, 130001)
     differential = 1e-3 * np.sin(2 * math.pi * 40 * time)
