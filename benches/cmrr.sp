@@ -22,8 +22,8 @@
 .subckt cmrr_amp vdd vss ptp ptn vmid out s56n s56p ib
 xarr ptp ptn inp inn out vmid vss comtap_caparray
 xota vdd vss inp inn out ib       comtap_ota
-xprp inp vmid prp_well_a prp_middle prp_well_b comtap_pseudores
-xprn inn out  prn_well_a prn_middle prn_well_b comtap_pseudores
+xprp inp vmid prp_well_a prp_middle prp_well_b vss comtap_pseudores
+xprn inn out  prn_well_a prn_middle prn_well_b vss comtap_pseudores
 xs5  inp vmid s56n s56p vdd vss comtap_pass
 xs6  inn out  s56n s56p vdd vss comtap_pass
 cw_inp inp vss 70f

@@ -8,7 +8,7 @@ vdd   vdd  0 {vdd}
 vss   vss  0 0
 va    a    0 dc {vdd/2} ac 1
 vb    b    0 dc {vdd/2}
-xdut  a b well_a middle well_b comtap_pseudores
+xdut  a b well_a middle well_b vss comtap_pseudores
 
 * well junctions, drawn minimum well around one pair and its tap
 * At 70 C each leaks about as much as the drains, which shifts a floating a

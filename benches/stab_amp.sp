@@ -29,8 +29,8 @@ cen   vmid ptn 47n
 * amplifier, as in comtap_amp, with the probe between oota and out
 xarr  ptp ptn inp inn out vmid vss comtap_caparray
 xota  vdd vss inp inn oota ib  comtap_ota
-xprp  inp vmid prp_well_a prp_middle prp_well_b comtap_pseudores
-xprn  inn out  prn_well_a prn_middle prn_well_b comtap_pseudores
+xprp  inp vmid prp_well_a prp_middle prp_well_b vss comtap_pseudores
+xprn  inn out  prn_well_a prn_middle prn_well_b vss comtap_pseudores
 xs5   inp vmid s56n s56p vdd vss comtap_pass
 xs6   inn out  s56n s56p vdd vss comtap_pass
 cw_inp     inp vss 20f

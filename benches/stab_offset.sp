@@ -27,8 +27,8 @@ xs4   ptn  vmid en vdd vss comtap_tgate
 * amplifier, as in comtap_amp, with S5 and S6 closed and the probe at oota
 xarr  ptp ptn inp inn out vmid vss comtap_caparray
 xota  vdd vss inp inn oota ib  comtap_ota
-xprp  inp vmid prp_well_a prp_middle prp_well_b comtap_pseudores
-xprn  inn out  prn_well_a prn_middle prn_well_b comtap_pseudores
+xprp  inp vmid prp_well_a prp_middle prp_well_b vss comtap_pseudores
+xprn  inn out  prn_well_a prn_middle prn_well_b vss comtap_pseudores
 xs5   inp vmid en enb vdd vss comtap_pass
 xs6   inn out  en enb vdd vss comtap_pass
 cw_inp     inp vss 20f

@@ -11,8 +11,8 @@ xarr ptp ptn inp inn out vmid vss comtap_caparray
 xota vdd vss inp inn out ib       comtap_ota
 
 * pseudo-resistors, inner node on a on both sides
-xprp inp vmid prp_well_a prp_middle prp_well_b comtap_pseudores
-xprn inn out  prn_well_a prn_middle prn_well_b comtap_pseudores
+xprp inp vmid prp_well_a prp_middle prp_well_b vss comtap_pseudores
+xprn inn out  prn_well_a prn_middle prn_well_b vss comtap_pseudores
 
 * restore switches S5 and S6, a mirrored pair
 * Both gates are ports, so a soft release can drive them from outside.
