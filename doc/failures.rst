@@ -302,11 +302,12 @@ the schematic, against -66.4 dB at tt and -63.4 dB at ss_cold. Without the
 fifth cascode-bias piece the schematic reads -53.2 dB there, so that change
 is not its cause.
 
-**Cause.** Not traced. The same bench on the standard-cell decoder
+**Cause.** Not traced at first. The same bench on the standard-cell decoder
 (``signoff sim signoff/comtap.toml thd --corner ff_hot`` on commit e666ae0)
-reads -51.82 dB. The datasheet states the figure beside the row.
+reads -51.82 dB. The datasheet states the figure beside the row. Failure 25
+gives the cause and the fix.
 
-**Fix.** None.
+**Fix.** See failure 25.
 
 20. Transients that stopped at their first time point
 -----------------------------------------------------
@@ -396,3 +397,76 @@ netlist.
 instead of mode 11, with S5 and S6 open in both. Sample 1 reads the same
 offset either way to 4 nV. At tt, samples 14, 21, 23, 24 and 26, which had
 failed in one of the two trials, converge, as do samples 5, 9 and 17.
+
+25. Shift of out under a signal
+-------------------------------
+
+**Failure.** ``thd`` at ff_hot read -51.8 dB, and out drifted down by
+0.25 V/s in the window of the bench.
+
+**Trace.** On the extracted core at ff_hot, averaged from 40 to 60 ms with
+5 mVpp against none, the feedback pseudo-resistor puts 43.5 fA more into inn
+and S6 0.01 fA. With S6 removed the drift stays (-0.24 V/s), and with the
+pseudo-resistor replaced by an ideal 1.7 TOhm it vanishes.
+
+**Cause.** The well of the pair on out has its capacitance to the substrate,
+so it stays put while out swings. It charges through its forward junction on
+the peaks of out and discharges only through reverse leakage, and the charge
+it collects reaches inn through the middle node. The settled shift is the
+rectified offset of the junctions, ``nVt ln I0(a / nVt)`` for an amplitude
+``a``, so it hardly depends on temperature. The ``shift`` bench reads 91, 171
+and 176 mV at ff_hot, tt and ss_cold, and a 0.3 s transient at ff_hot run out
+to its settled value gives 141 mV. At 27 C and 0 C the shift takes 45 s and
+half an hour to appear, so no transient bench had shown it.
+
+**Fix.** The middle node is held on vss by a 36 fF MIM capacitor, and the
+well on out is held at half the swing by MIM capacitors to out (2 x 3.85 um)
+and to vss (2 x 2 um), whose difference is the well's own capacitance to the
+substrate. Both junctions on out then see 121 to 123 mV and their offsets
+cancel, and the junctions on inn see under 9 mV. The ``shift`` bench reads
+1.1, 1.2 and 1.6 mV at ff_hot, tt and ss_cold, and the transient at ff_hot
+3.6 mV. ``thd`` fits a straight line beside the harmonics and reads -63.8,
+-67.4 and -63.5 dB. The lower corner at 70 C moved from 0.480 to 0.458 Hz at
+ff_hot, and the extracted coupling from out to inn from 0.784 to 0.789 fF.
+
+26. Distortion from wells held at half the swing
+------------------------------------------------
+
+**Failure.** The first fix held both wells at half the swing of out, with
+capacitors to out and to vss on each. The shift met its 10 mV at every
+corner, but ``thd`` at ff_hot read -55.7 dB, with HD2 at -57 dB.
+
+**Cause.** The junction on inn then carries 120 mV of signal, and at 70 C
+its current is far from linear. It put about 100 fA at 200 Hz into inn in
+the pseudo-resistor alone, against 3 fA before.
+
+**Fix.** The middle node is held instead of the well on inn (failure 25).
+The junctions on inn see almost no signal, and the harmonic current of the
+pair on out flows into the hold and out.
+
+27. Plate on out beside the summing wires
+-----------------------------------------
+
+**Failure.** The first drawing of the well capacitors raised the extracted
+coupling from out to inn from 0.784 fF to between 0.893 and 0.951 fF,
+against the row's 1 fF.
+
+**Cause.** Magic puts some 0.13 fF between the metal3 plate on out and the
+summing trunk, the summing tap line of S6 and S6's own summing side, each
+about 2 um away. A metal2 sheet under the plate did not change it.
+
+**Fix.** The plate on out is drawn away from the trunk, with a metal3 screen
+on vss toward S6 at the 1.2 um that the MIM rules allow. The coupling now
+reads 0.789 fF.
+
+28. Hold of the middle node through the substrate
+-------------------------------------------------
+
+**Failure.** The first hold of the middle node was an NMOS capacitor with
+its channel on vss. LVS failed: its source and drain reached the core's vss
+only through the substrate, which signoff counts as open.
+
+**Fix.** The hold is a MIM capacitor on the vss plate of the well divider.
+That plate reaches vss through a substrate tap, which LVS accepts for a
+capacitor plate. The cell's vss pin is labelled for a metal tie from the
+level above.
