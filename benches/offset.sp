@@ -25,6 +25,12 @@ rforce_n xdut.xamp.inn out       1e18
 * samples.
 option itl1=1000
 
+* Every operating point is taken twice, first at a gmin of 1e-12 S and then
+* at the configuration's 1e-18 S from that solution. From the previous
+* mode's solution alone, gmin and source stepping failed for 13 of the 90
+* samples after the core's cascode bias and layout changed, ending on a
+* singular matrix at the enable inverter of S1.
+
 * Vectors made before the first analysis live in the constant plot, so they
 * keep their values across every op below.
 let supply = @vdd[dc]
@@ -34,6 +40,9 @@ let reading_v01 = 0
 print reading_vdd
 
 * bus readings, modes 10, 01, 10
+option gmin=1e-12
+op
+option gmin=1e-18
 op
 let idd_ua = -i(vdd) * 1e6
 echo "idd_ua = $&idd_ua"
@@ -42,12 +51,18 @@ print reading_v10
 
 alter vtm1 dc = 0
 alter vtm0 dc = supply
+option gmin=1e-12
+op
+option gmin=1e-18
 op
 let reading_v01 = v(atb)
 print reading_v01
 
 alter vtm1 dc = supply
 alter vtm0 dc = 0
+option gmin=1e-12
+op
+option gmin=1e-18
 op
 let reading_v10 = v(atb)
 print reading_v10
@@ -60,9 +75,15 @@ print reading_v10
 * loop did not converge for every sample, and mode 11 failed for some
 * samples on the standard-cell decoder.
 alter vtm1 dc = 0
+option gmin=1e-12
+op
+option gmin=1e-18
 op
 alter rforce_p = 1
 alter rforce_n = 1
+option gmin=1e-12
+op
+option gmin=1e-18
 op
 let vos_ol_uv = (v(xdut.xamp.inp) - v(xdut.xamp.inn)) * 1e6
 let out_from_vmid_uv = (v(out) - v(xdut.vmid)) * 1e6

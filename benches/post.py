@@ -80,8 +80,8 @@ def read_table(path):
 # Spectra
 # ============================================================================
 
-def tone(time, signal, frequency, start, stop):
-    """Amplitude of one tone over whole periods, on a uniform resampling."""
+def resample(time, signal, frequency, start, stop):
+    """Uniform resampling over whole periods, with the tone's phase."""
     periods = (stop - start) * frequency
     if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
         raise PostError(f"window holds {periods:.3f} periods of {frequency} Hz")
@@ -91,6 +91,12 @@ def tone(time, signal, frequency, start, stop):
     grid = start + (stop - start) * np.arange(points) / points
     samples = np.interp(grid, time, signal)
     phase = 2 * math.pi * frequency * (grid - start)
+    return grid, samples, phase
+
+
+def tone(time, signal, frequency, start, stop):
+    """Amplitude of one tone over whole periods, on a uniform resampling."""
+    _, samples, phase = resample(time, signal, frequency, start, stop)
     real = 2 * np.mean(samples * np.cos(phase))
     imaginary = 2 * np.mean(samples * np.sin(phase))
     return math.hypot(real, imaginary)
@@ -141,15 +147,8 @@ def harmonics_with_drift(time, signal, frequency, orders, start, stop):
     a linear drift and the sine and cosine of each order over whole periods of
     a uniform resampling.
     """
-    periods = (stop - start) * frequency
-    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
-        raise PostError(f"window holds {periods:.3f} periods of {frequency} Hz")
-    if time[0] > start or time[-1] < stop * (1 - 1e-9):
-        raise PostError("window lies outside the simulated time")
-    points = 4096 * int(round(periods))
-    grid = start + (stop - start) * np.arange(points) / points
-    samples = np.interp(grid, time, signal)
-    phase = 2 * math.pi * frequency * (grid - start)
+    grid, samples, phase = resample(time, signal, frequency, start, stop)
+    points = len(grid)
     columns = [np.ones(points), grid - (start + stop) / 2]
     for order in orders:
         columns += [np.cos(order * phase), np.sin(order * phase)]

@@ -217,7 +217,147 @@ not built.
        signoff compares it with a fresh one. The ``tgate`` bench's decoder
        check holds on it at every corner.
 
-4. Recorded gmin run
+4. Findings of the review of the drawn core and its model
+---------------------------------------------------------
+
+The drawn core, its extraction, the model and the reports were reviewed
+after the specification was met. The table below gives each finding, its
+fix and the test or run that covers it. The figures named CI come from the
+whole ``signoff run`` of the README's results section, and the others from
+single ``signoff sim`` runs on the commit named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - F1
+     - On the extracted core with balanced leads CMRR at 50 Hz read 75.7 dB
+       at tt against 105 dB on the schematic, because inn carried 4.1 fF
+       more to vss than inp.
+     - margin of a binding row
+     - The right half of the array and of the pair's routing is the mirror
+       image of the left, and the buses change places at the centre line
+       (Design failures, section 25).
+     - Row ``core_balance`` of ``comtap_core.toml`` holds the signed sum of
+       inp's less inn's capacitance over the nets without common mode within
+       +-0.25 fF, and the core bench prints each net. Row ``cmrr_layout``
+       holds CMRR of the extracted core at 85 dB or more over 30 samples.
+       Met: 0.08 fF and 90.9 dB at tt (commit 7a8e7c4), CI figures in the
+       README.
+   * - F2
+     - At ff_hot out drifted by 0.25 V/s under 5 mVpp at 100 Hz, and
+       ``thd`` read -51.8 dB.
+     - stretch row, operation
+     - The well on out's side of the feedback pseudo-resistor rectified the
+       swing. Its middle node is now held on vss and its well at half the
+       swing of out by MIM dividers (Design failures, section 28).
+     - Bench ``shift`` gives the settled shift of out and row
+       ``output_shift`` holds it within 10 mV at every corner: 1.2, 1.6 and
+       1.2 mV at tt, ss_cold and ff_hot (commit 010bba4), against 171, 176
+       and 91 mV before. ``thd`` fits a straight drift out of its window and
+       row ``thd_every_corner`` holds -60 dB at every corner.
+   * - F3
+     - The NMOS cascodes kept the sinks 75.3 mV above saturation at ss, low
+       resistors, 1.62 V and 70 C.
+     - headroom
+     - The cascode bias is a replica cascode over a replica sink at vbn, so
+       the folding nodes follow the sinks' saturation voltage (Design
+       failures, section 18).
+     - ``make crossings`` on commit 8351b55: 160.8 mV at that crossing, no
+       missed row. A project row cannot name that corner, because a row may
+       name only the configuration's own corners, so the crossing stays with
+       ``make crossings``. ``headroom`` and ``headroom_hot_low_supply`` run
+       in CI.
+   * - F4
+     - No planted fault moved a figure of the model.
+     - fault rule
+     - Row ``model_gain`` holds the fitted model's midband gain to the gain
+       row's limits, and the fault ``feedback_unit_count`` puts a second
+       feedback unit on each side of the array generator and the layout.
+     - Under the fault the model's gain reads 33.93 dB at tt (commit
+       59b3145 with the fault applied), and ``signoff run --only faults``
+       caught all five faults on commit 23a4573.
+   * - F5
+     - The flow times the decoder at -40 C only, which bounds neither end
+       of 0 to 70 C.
+     - logic timing
+     - Timing at ss_100C_1v60 and ff_100C_1v95 as well.
+     - Not built: belongs to the release work, with the decoder's
+       normal-mode select.
+   * - F6
+     - The model's defaults mixed corners, a record figure came from the fit,
+       the fit's start-up file hid signoff's, and signoff's table calls every
+       row of the front end "met on the schematic".
+     - documents
+     - Defaults from the tt fit of one named run, the record's time constant
+       labelled as the fit's, signoff's start-up lines written into the
+       fit's own file, and the source of each figure given in the README
+       and the datasheet from each run folder's ``cells.spice``.
+     - ``tests/test_model.py`` checks that signoff's start-up lines reach
+       the fit. The rest is read against the CI run of the README.
+
+5. Findings of the review of the changed plan
+---------------------------------------------
+
+The plan's later changes were reviewed with only the specification, the
+plan and the tool notes. G1 to G3 concern the soft release, which is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - G1
+     - A release after every fall of s56 leaves the high-pass near 1 kHz
+       when the gain bench steps ptp.
+     - locked test rows
+     - The release ramps only into normal mode.
+     - Not built: belongs to the soft release.
+   * - G2
+     - The function rows would be read inside the release ramp.
+     - locked binding rows
+     - The window opens 5 ms after the ramp ends.
+     - Not built: belongs to the soft release.
+   * - G3
+     - The release budgets leave 2 mV for the stored error.
+     - project row
+     - The swing is read after the ramp, and the gates reach their rails
+       below a 0.5 Hz switch corner.
+     - Not built: belongs to the soft release. ``restore_signal_peak``
+       stays missed and pending.
+   * - G4
+     - A per-net balance of 0.4 fF does not hold 85 dB, because common mode
+       sees the signed sum of the differences.
+     - project row
+     - The signed sum is held within 0.25 fF, and 0.4 fF per net stays a
+       drawing guide.
+     - Row ``core_balance``, as under F1. Every net is within 0.36 fF but
+       the pair's drains fp and fn, which read +44.59 and -44.54 fF and
+       cancel. The pair's common source follows the common mode and is left
+       out of the sum (Design failures, section 25).
+   * - G5
+     - ``startup`` measured the bias against its own final value, so a bias
+       stuck in its zero state read 0 us.
+     - locked row
+     - The deck takes the running value from an operating point with a
+       nodeset in the running state and counts until ib_ota stays within
+       5 % of it (Design failures, section 27).
+     - Row ``startup_current`` holds every output's current after each ramp
+       within 10 % of its running value. The fault ``bias_injector_off``
+       reads 427.2 us at ss_cold, and ``signoff run --only faults`` caught
+       it.
+
+6. Recorded gmin run
 --------------------
 
 The ac bench was rerun on the decks that ``signoff sim`` wrote at ff_hot and
@@ -255,7 +395,7 @@ less than 0.01 % from the chosen 1e-18 S to 1e-19 S, and the default
 That scatter is numerical, and no row reads the corner at 0 C.
 
 
-5. Pseudo-resistor noise at 70 C
+7. Pseudo-resistor noise at 70 C
 --------------------------------
 
 ngspice's BSIM4 gives the drain junctions of the pseudo-resistors no noise,

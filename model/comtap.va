@@ -13,22 +13,26 @@ module comtap(elp, eln, vmid, out);
     electrical noisy, baseline, drive;
 
     // ========================================================================
-    // Parameters, fitted at tt
+    // Parameters
     // ========================================================================
 
+    // Defaults are the tt fit of `signoff sim signoff/comtap.toml model
+    // --corner tt` on the core and bias of commit 8c11f75, from its
+    // params.json rounded to four figures. Each corner's run fits its own.
+
     // gain and corners
-    parameter real gain       = 99.05    from (0:inf);      // midband (V/V)
-    parameter real fl         = 3.755e-3 from (0:inf);      // high-pass corner (Hz)
-    parameter real fh         = 12.34e3  from (0:inf);      // upper corner with the load cl (Hz)
-    parameter real fp2        = 1.691e6  from (0:inf);      // second pole of the loop (Hz)
+    parameter real gain       = 98.90    from (0:inf);      // midband (V/V)
+    parameter real fl         = 3.746e-3 from (0:inf);      // high-pass corner (Hz)
+    parameter real fh         = 12.44e3  from (0:inf);      // upper corner with the load cl (Hz)
+    parameter real fp2        = 1.570e6  from (0:inf);      // second pole of the loop (Hz)
     parameter real cl         = 5e-12    from (0:inf);      // load of the fit (F)
 
     // offset and input-referred noise
-    parameter real vos        = 13.3e-6;                    // OTA input offset (V)
-    parameter real vn_white   = 28.09e-9 from [0:inf);      // white density (V/rtHz)
-    parameter real vn_flicker = 415e-9   from [0:inf);      // flicker density at 1 Hz (V/rtHz)
-    parameter real af         = 0.875    from (0:2];        // flicker exponent of the power
-    parameter real vn_pseudo  = 21.8e-9  from [0:inf);      // pseudo-resistors at 1 Hz (V/rtHz)
+    parameter real vos        = 12.99e-6;                   // core offset at out, S5 and S6 open (V)
+    parameter real vn_white   = 27.95e-9 from [0:inf);      // white density (V/rtHz)
+    parameter real vn_flicker = 414.2e-9 from [0:inf);      // flicker density at 1 Hz (V/rtHz)
+    parameter real af         = 0.8746   from (0:2];        // flicker exponent of the power
+    parameter real vn_pseudo  = 19.99e-9 from [0:inf);      // pseudo-resistors at 1 Hz (V/rtHz)
 
     real vin, target, gm;
 
@@ -47,7 +51,7 @@ module comtap(elp, eln, vmid, out);
         I(baseline) <+ V(baseline) - vin;
         I(baseline) <+ ddt(V(baseline)) / (`M_TWO_PI * fl);
 
-        // The OTA offset reaches out at unity gain, because Cin blocks DC.
+        // vos is the core's offset at out, which Cin keeps from the gain.
         target = vos + gain * (vin - V(baseline));
 
         // loop, second pole ahead of the output transconductance
