@@ -28,7 +28,7 @@ SOURCES = {
     "power": EXTRACTED, "thd": EXTRACTED, "function": EXTRACTED,
     "gain_bench": EXTRACTED, "restore": EXTRACTED, "restore_peak": EXTRACTED,
     "powerup": EXTRACTED, "headroom": EXTRACTED, "output": EXTRACTED,
-    "input": EXTRACTED, "core": EXTRACTED, "cmrr_layout": EXTRACTED,
+    "input": EXTRACTED, "core": EXTRACTED, "cmrr_layout": EXTRACTED, "shift": EXTRACTED,
     "cmrr": SCHEMATIC, "stab_amp": SCHEMATIC, "stab_offset": SCHEMATIC,
     "stab_ref": SCHEMATIC, "stab_bus": SCHEMATIC, "startup": SCHEMATIC,
     "pseudores": SCHEMATIC, "midref": SCHEMATIC, "tgate": SCHEMATIC,
