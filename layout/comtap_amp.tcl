@@ -181,6 +181,12 @@ via3 20.5 182.1
 rect metal4 19.5 181.7 21.5 183.5
 rect metal2 19.5 159.5 [expr {$inn_x + 5}] 160.0
 
+# pseudo-resistor vss ties
+foreach x [list [expr {$pr_x + 0.85}] [mirror [expr {$pr_x + 0.85}]]] {
+    rect metal3 [expr {$x - 0.25}] 159.5 [expr {$x + 0.25}] [expr {$pr_y - 11.3}]
+    via2 $x 159.75
+}
+
 rect metal2 40 114.47 [expr {$centre - 78}] 115.37
 
 # ============================================================================

@@ -95,9 +95,8 @@ rect metal2 5.75 -2.675 6.05 -0.18
 pseudores::cut via2 0.28 0.5 metal2 metal3 5.9 -2.675
 
 # substrate tap under the vss plate
-# The plate reaches the core's vss through the substrate alone, which LVS
-# accepts for capacitor plates. Its vss pin is there for a metal tie from the
-# level above.
+# The core ties the plate to its vss rail in metal at the vss pin. The tap
+# only adds a local substrate contact.
 rect psubdiff     0.645 -11.205 1.055 -10.795
 rect psubdiffcont 0.765 -11.085 0.935 -10.915
 rect locali       0.645 -11.205 1.055 -10.795
