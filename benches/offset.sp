@@ -20,16 +20,24 @@ veln  eln_src ecm 0
 rforce_p xdut.xamp.inp xdut.vmid 1e18
 rforce_n xdut.xamp.inn out       1e18
 
+* A shunt of 1e15 Ohm on every node gives the logic nodes a path to ground
+* while ngspice steps gmin and the sources. In sample 1 at tt they move both
+* bus readings by 0.2 mV alike, their difference by 2 nV and the open-loop
+* offset by 19 nV.
+.option rshunt=1e15
+
 .control
 * Newton needs more than its default 100 iterations for some mismatch
 * samples.
 option itl1=1000
 
-* Every operating point is taken twice, first at a gmin of 1e-12 S and then
-* at the configuration's 1e-18 S from that solution. From the previous
-* mode's solution alone, gmin and source stepping failed for 13 of the 90
-* samples after the core's cascode bias and layout changed, ending on a
-* singular matrix at the enable inverter of S1.
+* Every operating point is taken three times, at a gmin of 1e-12 S, 1e-15 S
+* and the configuration's 1e-18 S, each from the one before. From the
+* previous mode's solution alone, gmin and source stepping failed for 13 of
+* the 90 samples after the core's cascode bias and layout changed, ending on
+* a singular matrix at the enable inverter of S1. The steps alone still
+* left 6 of the 90 samples failing, and with the shunts every sample tried
+* converged.
 
 * Vectors made before the first analysis live in the constant plot, so they
 * keep their values across every op below.
@@ -42,6 +50,8 @@ print reading_vdd
 * bus readings, modes 10, 01, 10
 option gmin=1e-12
 op
+option gmin=1e-15
+op
 option gmin=1e-18
 op
 let idd_ua = -i(vdd) * 1e6
@@ -53,6 +63,8 @@ alter vtm1 dc = 0
 alter vtm0 dc = supply
 option gmin=1e-12
 op
+option gmin=1e-15
+op
 option gmin=1e-18
 op
 let reading_v01 = v(atb)
@@ -61,6 +73,8 @@ print reading_v01
 alter vtm1 dc = supply
 alter vtm0 dc = 0
 option gmin=1e-12
+op
+option gmin=1e-15
 op
 option gmin=1e-18
 op
@@ -77,11 +91,15 @@ print reading_v10
 alter vtm1 dc = 0
 option gmin=1e-12
 op
+option gmin=1e-15
+op
 option gmin=1e-18
 op
 alter rforce_p = 1
 alter rforce_n = 1
 option gmin=1e-12
+op
+option gmin=1e-15
 op
 option gmin=1e-18
 op

@@ -174,9 +174,13 @@ devices.
 The other figures not covered are the following.
 
 * The release at a signal peak is not met (section 3).
-* THD is specified and gated at tt only. At ff_hot the ``thd`` bench reads
-  -51.82 dB on the extracted core (``signoff sim signoff/comtap.toml thd
-  --corner ff_hot`` on commit e666ae0), and its cause has not been traced.
+* The ``shift`` bench gives the settled shift of out from the 100 Hz
+  amplitude across each junction of the pseudo-resistors, not from a
+  transient, because below 50 C the currents lie far under the simulator's
+  current tolerance. At ff_hot a 0.3 s transient run out to its settled
+  value reads 3.6 mV against the bench's 1.1 mV, both within the 10 mV row.
+  That transient was a scratch deck on the extracted core of commit
+  e380263, and is not committed or run in CI.
 * The top of the electrode range lies 0.15 V below vdd at ff_hot, where the
   open switches S2 to S4 begin to conduct (table of section 4).
 * An overload of about 0.5 ms near the upper rail at 70 C leaves out about

@@ -556,3 +556,31 @@ only through the substrate, which signoff counts as open.
 That plate reaches vss through a substrate tap, which LVS accepts for a
 capacitor plate. The cell's vss pin is labelled for a metal tie from the
 level above.
+The core now ties that pin to its vss rail with a metal3 strap and a via2,
+drawn as mirror images for the two instances.
+
+32. Operating points of the offset bench after the core changed
+---------------------------------------------------------------
+
+**Failure.** With the tracking cascode bias and the mirrored layout, 13 of
+the 90 mismatch samples of ``offset`` lost an operating point (5 at tt and
+8 at ss_cold). gmin and source stepping failed, and the transient operating
+point stopped with a time step too small, ending on a singular matrix at the
+enable inverter of S1. The same first operating point converged for sample
+2 at tt in a deck that took it alone, so the failures depend on the path
+that Newton takes.
+
+**Cause.** Not traced beyond this. In the failing samples Newton did not
+converge from the previous mode's solution at the configuration's gmin of
+1e-18 S, and ngspice's gmin and source stepping, which start afresh, failed
+as well. The same step converged at 1e-12 S for every sample tried.
+
+**Fix.** Each operating point of the bench is taken at 1e-12 S, then at
+1e-15 S and at 1e-18 S, each from the solution before, and every node has a
+1e15 Ohm shunt to ground (ngspice's rshunt), which gives the logic nodes a
+path while the sources step. The steps alone left 6 of the 90 samples
+failing, and the shunts alone were not tried. With both, all 90 samples
+converge (``signoff sim signoff/comtap.toml offset`` at the three corners
+with 30 samples), and the worst reading error is 1.094 uV at ff_hot. In
+sample 1 at tt the shunts move both bus readings by 0.2 mV alike, their
+difference by 2 nV and the open-loop offset by 19 nV.
