@@ -28,6 +28,12 @@ vcm   ecm     0   dc {vdd/2} ac 0
 velp  elp_src ecm dc 0.15    ac 0.5
 veln  eln_src ecm dc -0.15   ac 0.5 180
 
+* A shunt of 1e15 Ohm on every node gives the logic nodes a path to ground
+* while ngspice steps gmin and the sources. Without it the operating point
+* with elp 0.6 V above vdd failed at tt. The highest impedance read here,
+* about 2.4e10 Ohm, lies five decades below the shunt.
+.option rshunt=1e15
+
 .control
 op
 let idd_ua = -i(vdd) * 1e6

@@ -21,6 +21,12 @@ vcm   ecm     0   {vdd/2}
 velp  elp_src ecm sin(0 1.25m 100)
 veln  eln_src ecm sin(0 -1.25m 100)
 
+* A shunt of 1e15 Ohm on every node gives the logic nodes a path to ground.
+* Without it the transient stopped at the rising edge of rst_n at ss_cold,
+* once the pseudo-resistors gained their holds, with the 1 kOhm and 50 fF
+* edge and with an edge of 1 us alike.
+.option rshunt=1e15
+
 .control
 save v(out) v(xdut.vmid)
 * A 1e30 H anchor gives an ill-conditioned branch equation once the

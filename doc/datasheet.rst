@@ -128,7 +128,11 @@ estimated wire loads. "schematic" is every block as a schematic. The
 loop-gain benches and ``cmrr`` wire the core from its schematic cells, as the
 probe must break the loop inside it and the specification judges CMRR on the
 schematic. "model" is the Verilog-A model, and the logic rows come from the
-RTL in Icarus and the routed decoder.
+RTL in Icarus and the routed decoder. signoff's own table of the run labels
+every row of ``signoff/comtap.toml`` "met on the schematic", because the
+configuration is of kind models, while the netlist of every bench marked
+"extracted" is the drawn core's extraction: each such run folder's
+``cells.spice`` starts the block ``comtap_amp`` with "extracted by Magic".
 
 .. include:: characteristics.rst
 
@@ -232,12 +236,13 @@ Figure                                         Value
 =============================================  ==========
 R wave at out against 100 times the input      0.9905
 Spread of the R wave over the record           0.0036 %
-Time constant of the baseline                  42.4 s
+Time constant of the fitted lower corner       42.4 s
 Drift of the baseline over the record          -1.32 mV
 =============================================  ==========
 
-The baseline's time constant is that of the high-pass corner at 27 C, so
-the record's own mean leaves out over tens of seconds.
+The time constant is not measured on the record. It is that of the
+model's fitted high-pass corner at 27 C, so the record's own mean leaves out
+over tens of seconds.
 
 8. Test mode and tester procedure
 ---------------------------------

@@ -584,3 +584,9 @@ converge (``signoff sim signoff/comtap.toml offset`` at the three corners
 with 30 samples), and the worst reading error is 1.094 uV at ff_hot. In
 sample 1 at tt the shunts move both bus readings by 0.2 mV alike, their
 difference by 2 nV and the open-loop offset by 19 nV.
+
+In the CI run of commit ee16201 two more runs stopped in the same way:
+``input`` at tt, at its operating point with elp 0.6 V above vdd, and
+``restore_peak`` at ss_cold, at the rising edge of rst_n, which a 1 us edge
+did not mend. Both decks now carry the same 1e15 Ohm shunts, and both run
+at every corner.
