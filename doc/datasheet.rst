@@ -46,7 +46,9 @@ In the passband ``out = vmid + 100 (elp - eln)``. The OTA is a PMOS-input
 folded cascode with an input pair of pfet_01v8_lvt in weak inversion. Cin
 and Cf are unit MIM capacitors of one common-centroid array, so the gain is a
 ratio of unit counts. The pseudo-resistors, four pfet_01v8 devices in series
-on each side, set the high-pass corner. A res_high_po divider, filtered below
+on each side, set the high-pass corner. MIM capacitors hold each one's middle
+node on vss and its well on the driven side at half that side's swing, so
+that the element does not rectify the output swing. A res_high_po divider, filtered below
 10 Hz and buffered, gives vmid, and a PTAT beta-multiplier biases every
 block.
 
@@ -98,8 +100,8 @@ rst_n rises, with a 300 mV half-cell offset between the electrodes.
 Note that restore stores the input present when rst_n rises. A release
 during a signal leaves out displaced by 100 times that input, which decays
 through the pseudo-resistors over seconds at 27 C and minutes at 0 C.
-Released at the peak of a 5 mVpp input, out swings 443 mV from vmid
-(``restore_peak`` at tt on the extracted core, CI run of commit 290bfd1),
+Released at the peak of a 5 mVpp input, out swings 458 mV from vmid
+(``restore_peak`` at tt on the extracted core, CI run of commit 7ccd036),
 against the project's 250 mV.
 This row is not met. The chip should release rst_n between heartbeats or
 after a lead-on, and a soft release that removes the error is later work.
@@ -137,15 +139,16 @@ configuration is of kind models, while the netlist of every bench marked
 .. include:: characteristics.rst
 
 The limits of the rows named bias_running, headroom, restore, gain_bench,
-mains_rejection, pseudoresistor_hot, reference_filter, bus_leakage,
-switch_resistance, decoder, startup_idle and restore_signal_peak are the
-project's. The others are the specification's. The project row
+mains_rejection, cmrr_layout, output_shift, thd_every_corner,
+pseudoresistor_hot, reference_filter, bus_leakage, switch_resistance,
+decoder, model_gain, startup_current, startup_idle and restore_signal_peak
+are the project's. The others are the specification's. The project row
 restore_signal_peak is the one row that is not met (section 3).
 
 5. Typical performance curves
 -----------------------------
 
-The curves below come from ``make plots`` on commit 290bfd1, which runs
+The curves below come from ``make plots`` on commit 7ccd036, which runs
 ``ac``, ``noise`` and ``output`` at the three corners on the extracted core
 with ``signoff sim`` and draws them with ``doc/plot_datasheet.py``. They
 show the frequency response, the input-referred noise density with the
@@ -165,12 +168,13 @@ ngspice's BSIM4 has no junction shot-noise source. At 70 C the pseudo-resistors
 conduct mainly through their p+ to n-well junctions at zero bias, whose shot
 noise equals the thermal noise of their conductance, ``4kT/R``. It reaches
 the input through Cin, as ``in / (2 pi f Cin)``. With R = 1.70 TOhm (the
-least value of ``pseudoresistor_hot`` in the CI run of commit 290bfd1, from
+least value of ``pseudoresistor_hot`` in the CI run of commit 7ccd036, from
 the schematic) and Cin = 20 pF, each resistor adds
 0.84 uVrms from 1 Hz to 1 kHz, and both together 1.19 uVrms. At the
 project's floor of 1.0 TOhm and the low-corner Cin of 17.5 pF, both add
 1.77 uVrms. Added in quadrature to the worst ``.noise`` figure of the same
-run, 1.89 uVrms at ff_hot on the extracted core, they give 2.23 and 2.59 uVrms, against the specification's 6 uVrms.
+run, 1.87 uVrms at ff_hot on the extracted core, they give 2.22 and
+2.58 uVrms, against the specification's 6 uVrms.
 This is a hand estimate, not a simulation, and it is an upper bound of what
 is left out, because ``.noise`` already holds the channel noise of the same
 devices.
@@ -229,15 +233,16 @@ A record too long for the transistors is run on the model fitted at tt by
 ``make model-record``: 10 s of an ECG-like waveform with a 1 mV R wave at
 72 beats per minute, a 300 mV electrode offset, 100 mVpp of 50 Hz common
 mode and 20 uVpp of differential mains pickup. The model has no
-common-mode path, so only the pickup reaches out (0.99 mV there). Its run on commit 6cc58a0 gave the figures below, from the model.
+common-mode path, so only the pickup reaches out (0.99 mV there). Its run
+on the circuit of commit 7ccd036 gave the figures below, from the model.
 
 =============================================  ==========
 Figure                                         Value
 =============================================  ==========
-R wave at out against 100 times the input      0.9905
-Spread of the R wave over the record           0.0036 %
-Time constant of the fitted lower corner       42.4 s
-Drift of the baseline over the record          -1.32 mV
+R wave at out against 100 times the input      0.9890
+Spread of the R wave over the record           0.0038 %
+Time constant of the fitted lower corner       42.5 s
+Drift of the baseline over the record          -1.31 mV
 =============================================  ==========
 
 The time constant is not measured on the record. It is that of the
@@ -286,7 +291,7 @@ every change between codes, and holds tm1 and tm0 at x and z under reset.
 The stock OpenROAD flow for sky130hd places and routes it at the slow
 (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 %
 derate, against a 20 ns virtual clock of the digital core that drives the
-pins. In the flow run of the CI run of commit db487f9 it has 21 cells in
+pins. In the flow run of the CI run of commit 7ccd036 it has 21 cells in
 131 um2. Its netlist of sky130_fd_sc_hd cells, turned
 into ``spice/comtap_tmdec.spice`` by ``spice/gen_tmdec.py``, is the decoder
 of every analog bench. The rows logic_bench, logic_reset, logic_setup_slack,
@@ -295,17 +300,42 @@ logic_hold_slack and logic_routed of section 4 give its figures.
 10. Layout
 ----------
 
-The drawn core, ``comtap_amp``, measures 313 x 341 um (0.107 mm2, the
+The drawn core, ``comtap_amp``, measures 326 x 341 um (0.111 mm2, the
 area figure of ``signoff run signoff/comtap_core.toml`` in the CI run of
-commit db487f9). The
-capacitor array of 202 units lies above the OTA in common centroid with a
-ring of dummy units. Every top plate is on inp or inn and every bottom plate
-on a driven node. The OTA's input pair is one interdigitated row of 56
-fingers with dummies at both ends, in a well of its own on the common
-source. S5, S6 and the two pseudo-resistors sit between array and OTA as
-mirrored pairs. In the same run ``signoff run signoff/comtap_core.toml``
-found zero DRC errors and an LVS match, a midband gain of the extracted core
-alone of 39.92 dB at every corner, and 0.784 fF of extracted capacitance
-from out to inn beyond the feedback unit's own plates, against 1 fF.
+commit 7ccd036). The capacitor array of 202 units lies above the OTA in
+common centroid with a ring of dummy units, and its right half is the mirror
+image of its left, with the feedback units in the lowest row of the two
+centre columns. Every top plate is on inp or inn and every bottom plate on a
+driven node. The summing buses and the input pair's gate buses change places
+at the centre line, so that each half of the core is the mirror image of the
+other with inp and inn exchanged. The input pair is one interdigitated row
+of 56 fingers with dummies at both ends, in a well of its own on the common
+source. S5, S6 and the two pseudo-resistors, each with its MIM holds, sit
+between array and OTA as mirrored pairs.
+
+The same run found zero DRC errors and an LVS match, and the figures below
+from the core bench on the extracted core at tt. A balance figure is the
+extracted capacitance of inp to that net less the capacitance of inn to it,
+with the units' own plates left out. Nets not listed read 0.000 fF.
+
+===============================================  ==========  =================
+Figure                                           Value       Limit
+===============================================  ==========  =================
+Midband gain of the core alone, worst corner     39.89 dB    39.5 to 40.5 dB
+Coupling out to inn beyond Cf's own plates       0.652 fF    at most 1 fF
+Coupling out to inp                              0.297 fF    --
+Balance to vss                                   0.004 fF    --
+Balance to vdd                                   -0.003 fF   --
+Balance to vmid                                  0.353 fF    --
+Balance to out                                   -0.355 fF   --
+Balance to ib                                    0.032 fF    --
+Balance to the pair's drains fp and fn           44.589 and  --
+                                                 -44.540 fF
+Signed sum of the balance over these nets        0.080 fF    within +-0.25 fF
+===============================================  ==========  =================
+
+The pair's drains run beside its gates in every finger, and the two cancel
+in the sum. The pair's common source follows the common mode and is left
+out.
 
 .. image:: comtap_amp_layout.png

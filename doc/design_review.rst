@@ -247,8 +247,8 @@ single ``signoff sim`` runs on the commit named.
        inp's less inn's capacitance over the nets without common mode within
        +-0.25 fF, and the core bench prints each net. Row ``cmrr_layout``
        holds CMRR of the extracted core at 85 dB or more over 30 samples.
-       Met: 0.08 fF and 90.9 dB at tt (commit 7a8e7c4), CI figures in the
-       README.
+       Met in the CI run of commit 7ccd036: 0.080 fF, and 88.8 dB in the
+       worst sample at tt.
    * - F2
      - At ff_hot out drifted by 0.25 V/s under 5 mVpp at 100 Hz, and
        ``thd`` read -51.8 dB.
@@ -257,10 +257,13 @@ single ``signoff sim`` runs on the commit named.
        swing. Its middle node is now held on vss and its well at half the
        swing of out by MIM dividers (Design failures, section 28).
      - Bench ``shift`` gives the settled shift of out and row
-       ``output_shift`` holds it within 10 mV at every corner: 1.2, 1.6 and
-       1.2 mV at tt, ss_cold and ff_hot (commit 010bba4), against 171, 176
-       and 91 mV before. ``thd`` fits a straight drift out of its window and
-       row ``thd_every_corner`` holds -60 dB at every corner.
+       ``output_shift`` holds it within 10 mV at every corner: 1.01, 1.81
+       and 1.26 mV at tt, ss_cold and ff_hot in the CI run of commit
+       7ccd036, against 171, 176 and 91 mV before (commit 51545f5).
+       ``thd`` fits a straight drift out of its window, and row
+       ``thd_every_corner`` reads -71.0, -68.8 and -67.6 dB in the same run,
+       against at most -60 dB. The lower corner at 70 C reads 0.458 Hz at
+       ff_hot and noise 1.87 uVrms, both met.
    * - F3
      - The NMOS cascodes kept the sinks 75.3 mV above saturation at ss, low
        resistors, 1.62 V and 70 C.
@@ -271,8 +274,8 @@ single ``signoff sim`` runs on the commit named.
      - ``make crossings`` on commit 8351b55: 160.8 mV at that crossing, no
        missed row. A project row cannot name that corner, because a row may
        name only the configuration's own corners, so the crossing stays with
-       ``make crossings``. ``headroom`` and ``headroom_hot_low_supply`` run
-       in CI.
+       ``make crossings``. ``headroom`` and ``headroom_hot_low_supply`` read
+       110.3 and 106.5 mV at worst in the CI run of commit 7ccd036.
    * - F4
      - No planted fault moved a figure of the model.
      - fault rule
@@ -280,8 +283,8 @@ single ``signoff sim`` runs on the commit named.
        row's limits, and the fault ``feedback_unit_count`` puts a second
        feedback unit on each side of the array generator and the layout.
      - Under the fault the model's gain reads 33.93 dB at tt (commit
-       59b3145 with the fault applied), and ``signoff run --only faults``
-       caught all five faults on commit 23a4573.
+       59b3145 with the fault applied). The CI run of commit 7ccd036 caught
+       it with the other four faults.
    * - F5
      - The flow times the decoder at -40 C only, which bounds neither end
        of 0 to 70 C.
@@ -354,8 +357,8 @@ built yet.
        5 % of it (Design failures, section 27).
      - Row ``startup_current`` holds every output's current after each ramp
        within 10 % of its running value. The fault ``bias_injector_off``
-       reads 427.2 us at ss_cold, and ``signoff run --only faults`` caught
-       it.
+       reads 427.2 us at ss_cold (commit 8351b55 with the fault applied),
+       and the CI run of commit 7ccd036 caught it.
 
 6. Recorded gmin run
 --------------------

@@ -18,7 +18,8 @@ module comtap(elp, eln, vmid, out);
 
     // Defaults are the tt fit of `signoff sim signoff/comtap.toml model
     // --corner tt` on the core and bias of commit 8c11f75, from its
-    // params.json rounded to four figures. Each corner's run fits its own.
+    // params.json rounded to four figures. The CI run of commit 7ccd036 fits
+    // the same figures at tt. Each corner's run fits its own.
 
     // gain and corners
     parameter real gain       = 98.90    from (0:inf);      // midband (V/V)

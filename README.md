@@ -49,66 +49,86 @@ the same time on every later pulse.
 
 ## 2. Results
 
-Every figure below comes from the CI run of commit 290bfd1, in which
-`.ci/run` ran `signoff run signoff/comtap.toml` whole on a fresh clone, at
-the three sign-off corners and with the 30-sample mismatch runs. The drawn
-core (`comtap_amp`: OTA, capacitor array, pseudo-resistors, S5 and S6) is
-simulated from its Magic extraction in every bench that holds it, and the
-other blocks are schematics with junction areas and estimated wire loads.
-The model column gives the Verilog-A model that the `model` bench fits to
-the extracted core at tt, biased by the bias block's schematic, in the same
-run. The datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
+Every figure below comes from the CI run of commit 7ccd036, in which
+`.ci/run` ran `signoff run` on `signoff/comtap.toml` and
+`signoff/comtap_core.toml` whole on a fresh clone, at the three sign-off
+corners and with the 30-sample mismatch runs. The drawn core (`comtap_amp`:
+OTA, capacitor array, pseudo-resistors, S5 and S6) is simulated from its
+Magic extraction in every bench that holds it, and the other blocks are
+schematics with junction areas and estimated wire loads. signoff's own table
+labels every row of `signoff/comtap.toml` "met on the schematic", because
+that configuration is of kind models. The netlist that a bench simulated is
+its run folder's `cells.spice`, which starts the block `comtap_amp` with
+"extracted by Magic" in every bench marked "extracted core" below. The model
+column gives the Verilog-A model that the `model` bench fits to the
+extracted core, biased by the bias block's schematic, in the same run. The
+datasheet (`doc/datasheet.rst`) gives min, typ and max of every row.
 
 | Figure                                      | tt, transistors | tt, model   | Worst over corners     | Limit           | Source                  | Bench         |
 |---------------------------------------------|-----------------|-------------|------------------------|-----------------|-------------------------|---------------|
-| Midband gain at 100 Hz, 5 pF load           | 39.92 dB        | 39.92 dB    | 39.91 dB (ss_cold)     | 40 +- 0.5 dB    | extracted core          | `ac`          |
-| Upper -3 dB corner, 5 pF load               | 12.40 kHz       | 12.42 kHz   | 10.62 kHz (ss_cold)    | at least 5 kHz  | extracted core          | `ac`          |
-| Model upper corner against the core         | --              | 0.23 %      | 0.44 % (ff_hot)        | at most 10 %    | model and extracted core| `model`       |
-| Lower -3 dB corner at 70 C                  | 0.398 Hz        | 0.423 Hz (ff_hot) | 0.480 Hz (ff_hot) | at most 1 Hz    | extracted core          | `ac`          |
-| Input-referred noise, 1 Hz to 1 kHz         | 1.68 uVrms      | 1.64 uVrms  | 1.89 uVrms (ff_hot)    | at most 6 uVrms | extracted core          | `noise`       |
-| CMRR at 50 Hz, worst of 30 samples          | --              | --          | 90.3 dB (tt)           | at least 60 dB  | schematic               | `cmrr`        |
-| Input-referred PSRR at 1 kHz                | 77.7 dB         | --          | 77.0 dB (ff_hot)       | at least 60 dB  | extracted core          | `psrr`        |
-| Offset reading error, 30 samples a corner   | 0.28 uV         | --          | 1.25 uV (ff_hot)       | at most 500 uV  | extracted core          | `offset`      |
+| Midband gain at 100 Hz, 5 pF load           | 39.90 dB        | 39.90 dB    | 39.90 dB (ss_cold)     | 40 +- 0.5 dB    | extracted core          | `ac`          |
+| Upper -3 dB corner, 5 pF load               | 12.42 kHz       | 12.44 kHz   | 10.64 kHz (ss_cold)    | at least 5 kHz  | extracted core          | `ac`          |
+| Model upper corner against the core         | --              | 0.26 %      | 0.28 % (ff_hot)        | at most 10 %    | model and extracted core| `model`       |
+| Model midband gain                          | --              | 39.90 dB    | 39.90 dB (ss_cold)     | 40 +- 0.5 dB    | model                   | `model`       |
+| Lower -3 dB corner at 70 C                  | 0.380 Hz        | 0.421 Hz (ff_hot) | 0.458 Hz (ff_hot) | at most 1 Hz    | extracted core          | `ac`          |
+| Input-referred noise, 1 Hz to 1 kHz         | 1.67 uVrms      | 1.63 uVrms  | 1.87 uVrms (ff_hot)    | at most 6 uVrms | extracted core          | `noise`       |
+| CMRR at 50 Hz, worst of 30 samples          | --              | --          | 90.4 dB (tt)           | at least 60 dB  | schematic               | `cmrr`        |
+| CMRR at 50 Hz, worst of 30 samples          | --              | --          | 88.8 dB (tt)           | at least 85 dB  | extracted core          | `cmrr_layout` |
+| Input-referred PSRR at 1 kHz                | 78.6 dB         | --          | 77.9 dB (ff_hot)       | at least 60 dB  | extracted core          | `psrr`        |
+| Offset reading error, 30 samples a corner   | 0.21 uV         | --          | 1.09 uV (ff_hot)       | at most 500 uV  | extracted core          | `offset`      |
 | Normal-mode power                           | 20.2 uW         | --          | tt only                | at most 40 uW   | extracted core          | `power`       |
-| THD, 5 mVpp at 100 Hz                       | -66.4 dB        | --          | tt only                | at most -60 dB  | extracted core          | `thd`         |
-| Whole-circuit gain, 40 Hz in a transient    | 39.92 dB        | --          | 39.91 dB (ss_cold)     | 40 +- 0.5 dB    | extracted core          | `function`    |
-| Rejection of 100 mVpp of 50 Hz mains        | 75.8 dB         | --          | 74.7 dB (ff_hot)       | at least 60 dB  | extracted core          | `function`    |
-| Gain read by the tester procedure           | 99.06           | 99.05       | 98.88 (ss_cold sample 3) | 94.4 to 105.9 | extracted core          | `gain_bench`  |
-| Phase margin, normal-mode loop              | 90.2 deg        | --          | 90.2 deg (ss_cold)     | at least 60 deg | schematic               | `stab_amp`    |
-| Phase margin, offset-bench loop             | 85.4 deg        | --          | 83.3 deg (ff_hot)      | at least 45 deg | schematic               | `stab_offset` |
+| THD, 5 mVpp at 100 Hz                       | -71.0 dB        | --          | -67.6 dB (ff_hot)      | at most -60 dB  | extracted core          | `thd`         |
+| Settled shift of out, 5 mVpp at 100 Hz      | 1.01 mV         | --          | 1.81 mV (ss_cold)      | at most 10 mV   | extracted core          | `shift`       |
+| Whole-circuit gain, 40 Hz in a transient    | 39.90 dB        | --          | 39.90 dB (ss_cold)     | 40 +- 0.5 dB    | extracted core          | `function`    |
+| Rejection of 100 mVpp of 50 Hz mains        | 100.6 dB        | --          | 89.6 dB (ff_hot)       | at least 60 dB  | extracted core          | `function`    |
+| Gain read by the tester procedure           | 98.91           | 98.90       | 95.14 (ss_cold sample 16) | 94.4 to 105.9 | extracted core          | `gain_bench`  |
+| Phase margin, normal-mode loop              | 90.2 deg        | --          | 90.1 deg (ss_cold)     | at least 60 deg | schematic               | `stab_amp`    |
+| Phase margin, offset-bench loop             | 84.6 deg        | --          | 82.1 deg (ff_hot)      | at least 45 deg | schematic               | `stab_offset` |
 | Phase margin, mid-supply buffer             | 88.1 deg        | --          | 84.7 deg (ff_hot)      | at least 60 deg | schematic               | `stab_ref`    |
 | Phase margin, bus buffer on 50 pF, 1 MOhm   | 79.4 deg        | --          | 74.1 deg (ff_hot)      | at least 60 deg | schematic               | `stab_bus`    |
 | Bias start-up, 1 us and 1 ms ramps          | 7.8 us          | --          | 11.0 us (ss_cold)      | at most 100 us  | schematic               | `startup`     |
-| Least stack margin above saturation         | 113.0 mV        | --          | 106.7 mV (ff_hot, 1.62 V) | at least 100 mV | extracted core      | `headroom`    |
+| Bias currents after each ramp, from running | 1.0e-6 %        | --          | 1.0e-6 % (ff_hot)      | at most 10 %    | schematic               | `startup`     |
+| Least stack margin above saturation         | 112.9 mV        | --          | 106.5 mV (ff_hot, 1.62 V) | at least 100 mV | extracted core      | `headroom`    |
 | Recovery after a restore pulse or power-up  | 0 ms            | --          | 0 ms                   | at most 0.5 ms  | extracted core          | `restore`, `powerup` |
-| Pseudo-resistor at 70 C                     | 1.80 TOhm       | --          | 1.70 TOhm (ff_hot)     | at least 1 TOhm | schematic               | `pseudores`   |
+| Pseudo-resistor at 70 C                     | --              | --          | 1.70 TOhm (ff_hot)     | at least 1 TOhm | schematic               | `pseudores`   |
 | Mid-supply filter corner                    | 3.13 Hz         | --          | 2.24 to 5.19 Hz        | 1 to 10 Hz      | schematic               | `midref`      |
 | Decoder bench and reset test failures       | 0 and 0         | --          | no corner              | 0               | RTL in Icarus           | `logic`       |
 | Decoder setup and hold slack, routed        | 6.66, 0.70 ns   | --          | slow and fast          | at least 0 ns   | routed decoder          | `flow`        |
 | Decoder routing and antenna violations      | 0               | --          | no corner              | 0               | routed decoder          | `flow`        |
-| Out from vmid, release at a peak (missed)   | 443 mV          | --          | 443 mV (tt)            | at most 250 mV  | extracted core          | `restore_peak`|
+| Out from vmid, release at a peak (missed)   | 458 mV          | --          | 458 mV (tt)            | at most 250 mV  | extracted core          | `restore_peak`|
 
 The model's gain in the tester row is its midband gain in linear terms. Its
 noise is that of the core alone, which leaves out S1 and the reference, so
-it lies below the front end's figure. The core configuration,
-`signoff run signoff/comtap_core.toml` in the same CI run, gave the core's
-own gain of 39.92 dB and 0.784 fF of extracted coupling from out to inn
-beyond the feedback unit's plates (at most 1 fF), with zero DRC errors and
-an LVS match.
+it lies below the front end's figure. The shift of out is computed by its
+bench from the 100 Hz amplitude across each junction of the pseudo-resistors,
+not read from a transient (datasheet, section 6). The start-up rows measure
+the bias against its running value from an operating point with a nodeset
+in the running state.
+
+The core configuration, `signoff run signoff/comtap_core.toml` in the same CI
+run, gave the core's own gain of 39.89 to 39.91 dB, 0.652 fF of extracted
+coupling from out to inn beyond the feedback unit's plates (at most 1 fF),
+0.297 fF from out to inp, and a signed sum of inp's less inn's extracted
+capacitance over the nets without common mode of 0.080 fF (within
++-0.25 fF), with zero DRC errors and an LVS match. The datasheet's layout
+section lists each net.
 
 The loop-gain benches break the loop inside the core, so they wire the
-amplifier from its schematic cells, and CMRR is judged on the schematic as
-the specification states. The project's row `cmrr_layout` holds the
-extracted core to at least 85 dB over the same 30 samples. The limits of
-mains rejection, the tester's gain, stack margin, recovery, the
-pseudo-resistor, the filter corner, the coupling from out to inn, the
+amplifier from its schematic cells, and the locked CMRR row is judged on the
+schematic as the specification states. The project's row `cmrr_layout`
+holds the extracted core to at least 85 dB over the same 30 samples. The
+limits of mains rejection, the tester's gain, stack margin, recovery, the
+shift of out, THD at every corner, the model's gain, the start-up currents,
+the pseudo-resistor, the filter corner, the coupling from out to inn, the
 balance of inp and inn, CMRR of the extracted core and the release at a
 signal peak are the project's own. The others are the specification's. The
 release at a signal peak is not met: restore stores the input present when
 rst_n rises, and the soft release that removes it is later work. That row
-stands in `signoff/pending`. The CI run planted the two circuit
-faults, the logic fault and the layout fault of `tests/faults` in copies of
-the project, and signoff caught each of them.
+stands in `signoff/pending`. The CI run planted the three circuit faults,
+the logic fault and the layout fault of `tests/faults` in copies of the
+project, and signoff caught each of them. Under `feedback_unit_count` the
+fitted model's gain falls to 33.9 dB (`signoff sim` of the model bench at tt
+with the fault applied, on the sources of commit 59b3145).
 
 ## 3. Layout
 
@@ -123,10 +143,10 @@ fingers in two-finger units with dummies at both ends, in a well of its own
 on the common source. The summing buses under the array and the pair's gate
 buses change places at the centre line, so that each half of the core is
 the mirror image of the other with inp and inn exchanged. S5 and S6 and the
-two pseudo-resistors sit between array and OTA as mirrored pairs. The core
-measures 326 x 341 um (0.111 mm2) and passes Magic's full
-rules, the kit's KLayout deck and LVS, as `signoff run signoff/comtap_core.toml`
-checks.
+two pseudo-resistors, each with its MIM holds tied to vss in metal, sit
+between array and OTA as mirrored pairs. The core measures 326 x 341 um
+(0.111 mm2) and passes Magic's full rules, the kit's KLayout deck and LVS in
+`signoff run signoff/comtap_core.toml` (CI run of commit 7ccd036).
 
 ![Drawn core](doc/comtap_amp_layout.png)
 
