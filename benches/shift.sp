@@ -26,9 +26,11 @@ velp  elp_src ecm dc 0 ac 0.5
 veln  eln_src ecm dc 0 ac 0.5 180
 
 * test junction, drain diode of a pseudo-resistor device with its channel
-* The copies raise the current above abstol at 0 C.
+* 10000 fingers of the pseudo-resistor's own finger, with the junction area
+* and perimeter scaled alike, raise the current above abstol at 0 C. Only
+* the slope of the junction is read, so one mismatch draw serves.
 vjunction  junction 0 0
-xjunction  junction 0 0 0 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10000
+xjunction  junction 0 0 0 sky130_fd_pr__pfet_01v8 w=4200 l=0.5 nf=10000 ad=1218 as=1218 pd=14200 ps=14200
 
 .control
 op
