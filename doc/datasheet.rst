@@ -101,7 +101,7 @@ Note that restore stores the input present when rst_n rises. A release
 during a signal leaves out displaced by 100 times that input, which decays
 through the pseudo-resistors over seconds at 27 C and minutes at 0 C.
 Released at the peak of a 5 mVpp input, out swings 458 mV from vmid
-(``restore_peak`` at tt on the extracted core, CI run of commit 7ccd036),
+(``restore_peak`` at tt on the extracted core, CI run of commit 93f76a6),
 against the project's 250 mV.
 This row is not met. The chip should release rst_n between heartbeats or
 after a lead-on, and a soft release that removes the error is later work.
@@ -168,7 +168,7 @@ ngspice's BSIM4 has no junction shot-noise source. At 70 C the pseudo-resistors
 conduct mainly through their p+ to n-well junctions at zero bias, whose shot
 noise equals the thermal noise of their conductance, ``4kT/R``. It reaches
 the input through Cin, as ``in / (2 pi f Cin)``. With R = 1.70 TOhm (the
-least value of ``pseudoresistor_hot`` in the CI run of commit 7ccd036, from
+least value of ``pseudoresistor_hot`` in the CI run of commit 93f76a6, from
 the schematic) and Cin = 20 pF, each resistor adds
 0.84 uVrms from 1 Hz to 1 kHz, and both together 1.19 uVrms. At the
 project's floor of 1.0 TOhm and the low-corner Cin of 17.5 pF, both add
@@ -291,7 +291,7 @@ every change between codes, and holds tm1 and tm0 at x and z under reset.
 The stock OpenROAD flow for sky130hd places and routes it at the slow
 (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 %
 derate, against a 20 ns virtual clock of the digital core that drives the
-pins. In the flow run of the CI run of commit 7ccd036 it has 21 cells in
+pins. In the flow run of the CI run of commit 93f76a6 it has 21 cells in
 131 um2. Its netlist of sky130_fd_sc_hd cells, turned
 into ``spice/comtap_tmdec.spice`` by ``spice/gen_tmdec.py``, is the decoder
 of every analog bench. The rows logic_bench, logic_reset, logic_setup_slack,
@@ -302,7 +302,7 @@ logic_hold_slack and logic_routed of section 4 give its figures.
 
 The drawn core, ``comtap_amp``, measures 326 x 341 um (0.111 mm2, the
 area figure of ``signoff run signoff/comtap_core.toml`` in the CI run of
-commit 7ccd036). The capacitor array of 202 units lies above the OTA in
+commit 93f76a6). The capacitor array of 202 units lies above the OTA in
 common centroid with a ring of dummy units, and its right half is the mirror
 image of its left, with the feedback units in the lowest row of the two
 centre columns. Every top plate is on inp or inn and every bottom plate on a

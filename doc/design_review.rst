@@ -247,7 +247,7 @@ single ``signoff sim`` runs on the commit named.
        inp's less inn's capacitance over the nets without common mode within
        +-0.25 fF, and the core bench prints each net. Row ``cmrr_layout``
        holds CMRR of the extracted core at 85 dB or more over 30 samples.
-       Met in the CI run of commit 7ccd036: 0.080 fF, and 88.8 dB in the
+       Met in the CI run of commit 93f76a6: 0.080 fF, and 88.8 dB in the
        worst sample at tt.
    * - F2
      - At ff_hot out drifted by 0.25 V/s under 5 mVpp at 100 Hz, and
@@ -258,8 +258,8 @@ single ``signoff sim`` runs on the commit named.
        swing of out by MIM dividers (Design failures, section 28).
      - Bench ``shift`` gives the settled shift of out and row
        ``output_shift`` holds it within 10 mV at every corner: 1.01, 1.81
-       and 1.26 mV at tt, ss_cold and ff_hot in the CI run of commit
-       7ccd036, against 171, 176 and 91 mV before (commit 51545f5).
+       and 1.25 mV at tt, ss_cold and ff_hot in the CI run of commit
+       93f76a6, against 171, 176 and 91 mV before (commit 51545f5).
        ``thd`` fits a straight drift out of its window, and row
        ``thd_every_corner`` reads -71.0, -68.8 and -67.6 dB in the same run,
        against at most -60 dB. The lower corner at 70 C reads 0.458 Hz at
@@ -275,7 +275,7 @@ single ``signoff sim`` runs on the commit named.
        missed row. A project row cannot name that corner, because a row may
        name only the configuration's own corners, so the crossing stays with
        ``make crossings``. ``headroom`` and ``headroom_hot_low_supply`` read
-       110.3 and 106.5 mV at worst in the CI run of commit 7ccd036.
+       110.3 and 106.5 mV at worst in the CI run of commit 93f76a6.
    * - F4
      - No planted fault moved a figure of the model.
      - fault rule
@@ -283,7 +283,7 @@ single ``signoff sim`` runs on the commit named.
        row's limits, and the fault ``feedback_unit_count`` puts a second
        feedback unit on each side of the array generator and the layout.
      - Under the fault the model's gain reads 33.93 dB at tt (commit
-       59b3145 with the fault applied). The CI run of commit 7ccd036 caught
+       59b3145 with the fault applied). The CI run of commit 93f76a6 caught
        it with the other four faults.
    * - F5
      - The flow times the decoder at -40 C only, which bounds neither end
@@ -358,7 +358,7 @@ built yet.
      - Row ``startup_current`` holds every output's current after each ramp
        within 10 % of its running value. The fault ``bias_injector_off``
        reads 427.2 us at ss_cold (commit 8351b55 with the fault applied),
-       and the CI run of commit 7ccd036 caught it.
+       and the CI run of commit 93f76a6 caught it.
 
 6. Recorded gmin run
 --------------------

@@ -49,7 +49,7 @@ the same time on every later pulse.
 
 ## 2. Results
 
-Every figure below comes from the CI run of commit 7ccd036, in which
+Every figure below comes from the CI run of commit 93f76a6, in which
 `.ci/run` ran `signoff run` on `signoff/comtap.toml` and
 `signoff/comtap_core.toml` whole on a fresh clone, at the three sign-off
 corners and with the 30-sample mismatch runs. The drawn core (`comtap_amp`:
@@ -146,7 +146,7 @@ the mirror image of the other with inp and inn exchanged. S5 and S6 and the
 two pseudo-resistors, each with its MIM holds tied to vss in metal, sit
 between array and OTA as mirrored pairs. The core measures 326 x 341 um
 (0.111 mm2) and passes Magic's full rules, the kit's KLayout deck and LVS in
-`signoff run signoff/comtap_core.toml` (CI run of commit 7ccd036).
+`signoff run signoff/comtap_core.toml` (CI run of commit 93f76a6).
 
 ![Drawn core](doc/comtap_amp_layout.png)
 
