@@ -18,11 +18,13 @@ rbus  atb 0 1meg
 .include benches/wells.inc
 
 * DC anchors of the pseudo-resistor wells
-* At gmin 1e-18 Newton cannot solve the wells and middle nodes of the
+* At gmin 1e-18 Newton can fail to solve the wells and middle nodes of the
 * pseudo-resistors, whose only paths are junctions at zero bias, and ngspice
 * then falls back to a transient operating point far from DC with no error.
 * Each such node is tied to the outer end of its pseudo-resistor by 1e30 H,
-* a short at DC and open at every frequency of interest.
+* a short at DC and open at every frequency of interest. The ties set the
+* DC level of these nodes, so at 70 C they set the lower corner, which the
+* chip without ties has lower (datasheet, section 4).
 lanchor_pa  xdut.xamp.prp_well_a  xdut.xamp.inp  1e30
 lanchor_pm  xdut.xamp.prp_middle  xdut.xamp.inp  1e30
 lanchor_pb  xdut.xamp.prp_well_b  xdut.xamp.inp  1e30

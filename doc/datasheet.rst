@@ -96,6 +96,15 @@ the supply is valid, and for the same time on every later pulse. The
 amplifier then leaves restore with out at vmid less the OTA offset, and
 ``restore`` and ``powerup`` find out within vmid +- 0.15 V at once after
 rst_n rises, with a 300 mV half-cell offset between the electrodes.
+This holds for a first power-up and for a pulse with the electrodes settled.
+While the supply is off, the unpowered switches S1 to S4 draw current from
+the electrodes, which recover through their own impedance once it returns,
+so after a dropout rst_n must stay low until the electrodes have settled,
+several times their own time constant. Released 250 us after the supply
+returned from a 1 ms dropout at 70 C, out fails to stay within
+vmid +- 0.15 V and stays off until a later restore pulse. That dropout was
+simulated on the extracted core in a deck that is not committed; no bench
+and no CI run holds it.
 
 Note that restore stores the input present when rst_n rises. A release
 during a signal leaves out displaced by 100 times that input, which decays
@@ -137,6 +146,11 @@ configuration is of kind models, while the netlist of every bench marked
 ``cells.spice`` starts the block ``comtap_amp`` with "extracted by Magic".
 
 .. include:: characteristics.rst
+
+At 70 C the lower corner is taken with the wells and middle nodes of the
+pseudo-resistors tied at DC to inp and inn, as every front-end bench ties
+them. Left floating, as on the chip, they settle lower and the corner is
+lower than the table gives.
 
 The limits of the rows named bias_running, headroom, restore, gain_bench,
 mains_rejection, cmrr_layout, output_shift, thd_every_corner,
@@ -263,6 +277,17 @@ In the gain bench (mode 11) tstim drives ptp in place of the electrode. The
 procedure sets tstim to V10, nulls the output by moving tstim until the bus
 reads V01 within 2 mV, and then reads V1 and V2 with tstim 1 mV below and
 above that level. The gain is ``(V2 - V1) / 2 mV``.
+
+The readings need a settled vmid, so they start at least five time
+constants of the mid-supply filter after rst_n rises (row reference_filter
+gives its corner). Each offset reading, V10 and V01, is averaged over at
+least 20 ms, because the bus carries the noise of the reference and both
+buffers, and two single wideband readings of a good part can differ by more
+than 100 uV. In mode 11 each null reading and V1 are taken 1 ms after mode
+11 is entered from mode 01, which the procedure returns to before each of
+them, and V2 1 ms after tstim steps up, as the
+``gain_bench`` bench takes them, because out decays through the high-pass
+corner, fastest at 70 C.
 
 The procedure rejects the readings listed below.
 

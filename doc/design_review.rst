@@ -303,6 +303,12 @@ single ``signoff sim`` runs on the commit named.
        and the datasheet from each run folder's ``cells.spice``.
      - ``tests/test_model.py`` checks that signoff's start-up lines reach
        the fit. The rest is read against the CI run of the README.
+   * - F7
+     - A dropout, an unsettled vmid, single bus readings and floating wells
+       break claims of the datasheet.
+     - documents
+     - Datasheet sections 3, 4 and 8 and the README state the conditions.
+     - Uncommitted scratch runs; no bench holds these cases.
 
 5. Findings of the review of the changed plan
 ---------------------------------------------

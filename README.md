@@ -45,7 +45,11 @@ rst_n, tm1 and tm0 as the table below shows.
 | 1     | 1 1     | gain              | out       |
 
 rst_n must stay low for at least 200 us after the supply is valid, and for
-the same time on every later pulse.
+the same time on every later pulse; after a supply dropout with the
+electrodes attached it must stay low until the electrodes have settled,
+several time constants of their own impedance, because the unpowered
+switches draw current from them while the supply is off (datasheet,
+section 3).
 
 ## 2. Results
 
