@@ -102,9 +102,12 @@ the electrodes, which recover through their own impedance once it returns,
 so after a dropout rst_n must stay low until the electrodes have settled,
 several times their own time constant. Released 250 us after the supply
 returned from a 1 ms dropout at 70 C, out fails to stay within
-vmid +- 0.15 V and stays off until a later restore pulse. That dropout was
-simulated on the extracted core in a deck that is not committed; no bench
-and no CI run holds it.
+vmid +- 0.15 V: at ff_hot it was 0.68 V above vmid 1.4 ms after the
+release, and at tt and 70 C 0.33 V above it 4 ms after, where the run
+ended (scratch decks on the extracted core of commit 441e80a, not
+committed; no bench and no CI run holds the case; Design failures,
+section 33). A later restore pulse with the electrodes settled is the case
+of the ``restore`` bench.
 
 Note that restore stores the input present when rst_n rises. A release
 during a signal leaves out displaced by 100 times that input, which decays
@@ -150,7 +153,10 @@ configuration is of kind models, while the netlist of every bench marked
 At 70 C the lower corner is taken with the wells and middle nodes of the
 pseudo-resistors tied at DC to inp and inn, as every front-end bench ties
 them. Left floating, as on the chip, they settle lower and the corner is
-lower than the table gives.
+lower than the table gives: 0.354, 0.277 and 0.229 Hz at ff_hot, tt and
+ss_cold at 70 C, from scratch decks of the ``ac`` bench without the ties on
+the extracted core of commit 441e80a, which are not committed or run in CI
+(Design failures, section 35).
 
 The limits of the rows named bias_running, headroom, restore, gain_bench,
 mains_rejection, cmrr_layout, output_shift, thd_every_corner,
@@ -283,9 +289,12 @@ constants of the mid-supply filter after rst_n rises (row reference_filter
 gives its corner). Each offset reading, V10 and V01, is averaged over at
 least 20 ms, because the bus carries the noise of the reference and both
 buffers, and two single wideband readings of a good part can differ by more
-than 100 uV. In mode 11 each null reading and V1 are taken 1 ms after mode
-11 is entered from mode 01, which the procedure returns to before each of
-them, and V2 1 ms after tstim steps up, as the
+than 100 uV. ``.noise`` at atb on the tester load gives 58 to 61 uVrms from
+0.1 Hz to 100 kHz in modes 01 and 10 at the three corners (scratch decks on
+the extracted core of commit 441e80a, not committed or run in CI; Design
+failures, section 34). In mode 11 each null reading and V1 are taken 1 ms
+after mode 11 is entered from mode 01, which the procedure returns to
+before each of them, and V2 1 ms after tstim steps up, as the
 ``gain_bench`` bench takes them, because out decays through the high-pass
 corner, fastest at 70 C.
 

@@ -305,10 +305,11 @@ single ``signoff sim`` runs on the commit named.
        the fit. The rest is read against the CI run of the README.
    * - F7
      - A dropout, an unsettled vmid, single bus readings and floating wells
-       break claims of the datasheet.
+       break datasheet claims.
      - documents
-     - Datasheet sections 3, 4 and 8 and the README state the conditions.
-     - Uncommitted scratch runs; no bench holds these cases.
+     - Datasheet sections 3, 4 and 8 and the README state them.
+     - Uncommitted scratch decks on commit 441e80a (Design failures,
+       sections 33 to 35).
 
 5. Findings of the review of the changed plan
 ---------------------------------------------

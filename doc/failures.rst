@@ -275,7 +275,7 @@ schematic, so the cmrr bench wires the core from its schematic cells
 later revision of the array.
 
 18. NMOS cascode margin with low resistors at 70 C
--------------------------------------------------
+--------------------------------------------------
 
 **Failure.** Read at ss transistors with low resistors and capacitors,
 1.62 V and 70 C, a point that joins a listed crossing with the row's own
@@ -590,3 +590,72 @@ In the CI run of commit ee16201 two more runs stopped in the same way:
 ``restore_peak`` at ss_cold, at the rising edge of rst_n, which a 1 us edge
 did not mend. Both decks now carry the same 1e15 Ohm shunts, and both run
 at every corner.
+
+33. Release after a supply dropout
+----------------------------------
+
+**Failure.** With the electrodes attached, the supply fell to 0 V in 10 us,
+stayed off for 1 ms and returned in 100 us, and rst_n rose 250 us after the
+return. out then left vmid +- 0.15 V 0.21 ms after the release, was
+0.68 V above vmid 1.4 ms after it and still 0.64 V above it 4 ms after it.
+This was at ff_hot on the extracted core of commit 441e80a, in a scratch
+deck made from the ``restore`` bench's netlist, which is not committed. The
+same deck at tt, 1.8 V and 70 C, with a 1e15 Ohm shunt on every node so that
+the rst_n edge converges, left out 0.33 V above vmid 4 ms after the release
+and still rising.
+
+**Cause.** While the supply is off, the unpowered switches S1 to S4 draw
+current from the electrodes, whose only path into the part is S1. At the
+release in the ff_hot deck elp lay 15.3 mV below its source and eln 3.8 mV
+above its own. The electrodes recover through their own 51 kOhm and 47 nF,
+2.4 ms, so a release inside that time stores an input that is still
+moving. The ``restore`` and ``powerup`` benches release from settled or
+uncharged electrodes, so neither shows it.
+
+**Fix.** No circuit change. The datasheet's section 3 and the README say that
+after a dropout rst_n stays low until the electrodes have settled, several
+of their time constants.
+
+34. Tester readings of an unsettled part
+----------------------------------------
+
+**Failure.** The datasheet gave the order of the tester's readings but not
+their timing or averaging. vmid settles through its filter after restore,
+and in mode 11 out decays through the high-pass corner. A drift of vmid
+between two readings enters the gain multiplied by 100 through S4, so read
+too early the gain can lie outside the gain row while the procedure's 80 to
+120 accepts it; that reading comes from an earlier scratch transient, which
+is not committed and was not rerun on commit 441e80a. In modes 01 and 10,
+``.noise`` at atb on 50 pF || 1 MOhm gives 58 to 61 uVrms from 0.1 Hz to
+100 kHz at the three corners, in scratch decks on the extracted core of commit
+441e80a made from the ``gain_bench`` bench's netlists, which are not
+committed. The difference of two single wideband V10 readings then has about
+83 uVrms, and about one good part in five fails the 100 uV repeat check.
+
+**Cause.** The ``gain_bench`` bench starts from an operating point and reads
+without noise, so it shows neither effect.
+
+**Fix.** The datasheet's section 8 says that the readings start five time
+constants of the mid-supply filter after rst_n rises, that V10 and V01 are
+each averaged over at least 20 ms, and that the mode-11 readings are taken
+1 ms after each mode change or step, as the bench takes them.
+
+35. Lower corner at 70 C set by the bench's ties
+------------------------------------------------
+
+**Failure.** The ties of section 1 hold the wells and middle nodes of the
+pseudo-resistors at inp and inn at DC, and at 70 C these nodes set the
+pseudo-resistors' conductance. Without the ties the ac bench's operating
+point converges with the wells 10 to 65 mV above inp, and inp and inn 80 to
+92 mV below vmid. The corner at 70 C then reads 0.354, 0.277 and
+0.229 Hz at ff_hot, tt and ss_cold, against the table's 0.458, 0.380 and
+0.324 Hz with the ties. These come from scratch decks on the extracted
+core of commit 441e80a, made from the ``ac`` bench's netlists without the
+ties, which are not committed.
+
+**Cause.** On the chip these nodes float. The ties are in the benches for
+convergence below 50 C, and at 70 C they also move the operating point.
+
+**Fix.** The benches keep the ties. The datasheet's section 4 says that the
+table's corner at 70 C is taken with them, and that the floating chip's is
+lower. The stretch row, at most 1 Hz, is met either way.
